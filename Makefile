@@ -10,7 +10,7 @@ XSCHEMRC   := $(KIT)/libs.tech/xschem/xschemrc
 PYTHON     ?= python3
 MAIN_BENCH := tone ac noise
 
-.PHONY: all netlists typical test unit signoff clean
+.PHONY: all netlists typical test unit signoff layout layout_plot clean
 
 # ------------------------------------------------------------------------------
 # Main job: netlists and the typical tone, ac and noise benches
@@ -37,6 +37,26 @@ typical: netlists
 	done; exit $$status
 
 # ------------------------------------------------------------------------------
+# Preamp layout, drawn by a Magic script from its device table
+# ------------------------------------------------------------------------------
+
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/preamp.gds
+
+# Magic exits 0 after a script error, so the rule checks the script's last line.
+# Magic's rhigh lacks nSD and EXTBlock, which the second step adds.
+build/layout/preamp.gds: layout/preamp.tcl layout/rhigh_layers.py
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/preamp.tcl < /dev/null > build/layout/preamp.log 2>&1
+	@grep -q '^preamp: ' build/layout/preamp.log || { grep -i error build/layout/preamp.log; rm -f $@; exit 1; }
+	klayout -zz -r layout/rhigh_layers.py -rd gds=$@
+
+layout_plot: build/layout/preamp.gds
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/preamp_layout.png
+
+# ------------------------------------------------------------------------------
 # Tests: measurement code, then every sign-off configuration whole
 # ------------------------------------------------------------------------------
 
@@ -45,7 +65,7 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; \

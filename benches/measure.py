@@ -255,7 +255,50 @@ def ac(folder):
 def noise(folder):
     table = read_table(folder / "noise.txt")
     density = column(table, "inoise_spectrum")
-    return {"noise_uv": 1e6 * integrated_noise(column(table, "frequency"), density, 10.0, 7500.0)}
+    figures = {"noise_uv": 1e6 * integrated_noise(column(table, "frequency"), density, 10.0, 7500.0)}
+    for group, power in noise_groups(read_noise_summary(folder / "noise_summary.txt")).items():
+        figures[f"share_{group}_uv2"] = 1e12 * power
+    return figures
+
+
+SUMMARY_PREFIX = "inoise_total_"
+CHANNEL_LEVELS = ("n", "xchannel", "xloops")
+
+
+def read_noise_summary(path):
+    """{device: integrated input-referred noise power in V^2} from 'print all' after a noise run with sqrnoise.
+
+    ngspice lists each device's total and then one entry per noise generator, whose
+    name is the device's followed by an underscore and the generator's; only totals
+    are kept.
+    """
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    entries = {}
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split("=")
+        if len(words) != 2 or not words[0].strip().startswith(SUMMARY_PREFIX):
+            continue
+        name = words[0].strip()[len(SUMMARY_PREFIX):]
+        try:
+            entries[name] = float(words[1])
+        except ValueError:
+            raise MeasureError(f"{path}: unreadable line {line!r}") from None
+    devices = {name: value for name, value in entries.items()
+               if not any(name.startswith(other + "_") for other in entries if other != name)}
+    if not devices:
+        raise MeasureError(f"{path} lists no device")
+    return devices
+
+
+def noise_groups(devices):
+    """Noise power summed by block, from device paths such as n.xchannel.xpreamp.xm18.nsg13_lv_pmos."""
+    groups = {}
+    for name, power in devices.items():
+        parts = [part for part in name.split(".") if part not in CHANNEL_LEVELS]
+        block = parts[0].removeprefix("x") if len(parts) > 1 and parts[0].startswith("x") else "channel"
+        groups[block] = groups.get(block, 0.0) + power
+    return groups
 
 
 def paired_sweeps(folder, first, second):

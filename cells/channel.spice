@@ -14,7 +14,7 @@
 + gain_return servo_sense buffer_feedback vint sum vlp replica
 
 xbias     vdd vss iref vref lfp ipreamp ibuffer iservo ioverload vset     bias
-xpreamp   vdd vss in vref gain_return vo1 vlp lfp ipreamp                 preamp
+xpreamp   vdd vss in vref gain_return vo1 vlp vref lfp ipreamp            preamp
 xbuffer   vdd vss vo1 buffer_feedback out ibuffer                         buffer
 xservo    vdd vss servo_sense vref vpr vset settle ovl vint sum vlp iservo replica servo
 xoverload vdd vss out vref ovl under ioverload                            overload

@@ -65,6 +65,26 @@ The preamplifier notes are listed below in the order they were met.
      - `C_band` of 13.3 pF with cap_cmim 10 % high and gm1 lower at 70 C.
      - `C_band` of four 3.1 pF units. The corner is 7.62 kHz there, and the field-potential edge 240 to 311 Hz
        over ff_hot_low and ss_cold.
+   * - P9
+     - With the injection degeneration fixed, f_low rose from 0.0042 Hz in full band to 0.0110 Hz in the
+       field-potential band at tt, and from 0.12 to 0.39 Hz at ff_hot (`ac`).
+     - Both tails are divided by 16 in the field-potential band, so the fixed degeneration raised gm_inj/gm1.
+     - Each side's degeneration became a 21 kOhm part in series with a 314 kOhm part that a PMOS switch
+       bypasses in full band. f_low is now 0.0060 Hz in full band and 0.0066 Hz in the field-potential band
+       (`ac`, tt, schematic). Current-source lengths went from 4 to 8 um and R1 from 10 to 5 kOhm in the same
+       change. The channel noise rose from 15.0 to 17.0 uV at tt (`noise`, tt), which is not yet broken down
+       by device.
+   * - P10
+     - Two dead states of the preamplifier in operating points of the whole channel with GMIN of 1e-18 (scratch
+       runs at tt). In one, `cascode_p` rests at `vdd` and `bias_n` at 9 mV. In the other, both fold nodes sit
+       at 1.18 V, and the gate current of each fold sink, 173 nA into a 57 um wide gate with its drain 0.93 V
+       above it, holds `bias_n` at 0.25 V.
+     - The start-up device of P4 lifts `bias_n` but not `cascode_n`, so the loop through `cascode_n` and
+       `cascode_p` stays off. The second state is kept by tunnelling at the fold sinks' drain edges.
+     - A start-up node, pulled up by a weak PMOS and down by an NMOS on `bias_n`, that pulls `cascode_p` down
+       and lifts `bias_n` through a follower until `bias_n` is up (M38 to M41). With the changes of P9 and
+       without it, the tone, ac, noise and psrr benches found no state at ss_cold and ff_hot_low in the whole
+       run. With it, tone gives 44.12 dB at ss_cold and 43.76 dB at ff_hot_low (`tone`, schematic).
 
 3 Bias and buffer
 =================
@@ -158,6 +178,44 @@ The notes of the servo and the overload comparator are listed below.
      - Flicker noise of the servo OTA's 1 um^2 mirror devices.
      - Mirrors of 64 um^2. The noise is 15.0 uV at tt. What is left is mostly the 0.09 um^2 input pair, which
        must stay small for its gate leakage. Open.
+   * - S8
+     - A second servo, drawn to the revised plan, latched with `out` at its upper rail in every pinned
+       operating point (scratch runs at tt).
+     - Its PMOS inputs drove an NMOS mirror, so the drive node rose with `out` and the servo loop was
+       positive.
+     - NMOS inputs, with the drive node on the `out` side.
+   * - S9
+     - With NMOS inputs (10/5 um), a gain of about 10 from a diode at the drive node, stacks of four 0.15/4 um
+       PMOS with gates at 1.0 V, a replica stack from the amplifier's balance node, NMOS followers and
+       two-device low-passes with their own replicas, the bisection on `vint` ended with the pin at 0.2 fA but
+       both injection gates at 18 mV and `out` 140 mV above `vref` (scratch runs at tt).
+     - Every operating point of that bisection failed gmin and source stepping and was taken from ngspice's
+       transient fallback, which runs only 10 us. The servo's capacitor nodes never left their starting
+       levels, so the state, and the pin's small current, were the solver's and not the circuit's.
+     - A failed operating point must stop the bench, not end in the fallback. Open.
+   * - S10
+     - Gate current of minimum-width stacks, four devices with both ends held at 0.45 V (scratch runs):
+       0.15/10 um at ff and 70 C gives 5 fA with the gates on the channel, 112 fA at 50 mV above it and 304 fA
+       at 0.2 V above it, with 2.0e10, 1.3e11 and 2.8e12 Ohm. 0.15/0.5 um gives nearly the same current.
+     - The current enters at the gate edges, so it scales with width, not with gate area.
+     - Stacks at minimum width and a length chosen for resistance alone. With the gates on the channel the
+       stack is 50 times too low at ff_hot for f_low under 0.5 Hz with a loop gain of 200.
+   * - S11
+     - In the forward-biased state the stack passes almost nothing of the drive. Four 0.15/4 um PMOS with gates
+       at 1.0 V into 40 pF and a follower gate (scratch run at tt) let `vint` float to 50 mV under the gates,
+       and 0.2 V at the drive moved `vint` by 15 mV. The same held at ff and 70 C with the gates at 0.70 V.
+     - Gate-edge current pins `vint` near `vpr`, so the DC gain from drive to `vint` is 0.04 to 0.07, and the
+       servo's loop gain falls by the same factor.
+     - Neither state of the plan serves. With the gates at or below the channel, f_low of 1 Hz at ff_hot needs
+       four devices of about 0.15/650 um. A gate level that tracks the stack's channel, from a replica of the
+       drive node, would keep the stack on its channel with one `vpr` setting its offset. Open.
+   * - S12
+     - A fully differential servo (scratch design at tt) showed that the injection pair needs `vlp` about
+       0.16 V under `vlp_reference` at +20 mV of electrode offset and 0.04 V over it at -20 mV, with the
+       reference gate at 0.35 to 0.45 V.
+     - gm_inj/gm1 of about 0.2 turns the input pair's 36 mV of offset and leakage drop into a wide swing at
+       the injection gates, and so at `vint`.
+     - A larger gm_inj/gm1, nearer the 0.5 of the first review, would cut the swing to about 85 mV. Open.
 
 5 Simulation
 ============
@@ -202,3 +260,55 @@ The channel-level notes that concern the benches are listed below.
        fail. Whether the jump is the circuit's or the solver's is not known yet.
      - The settle-mode state is found by bisection on `vlp`, held through 1 Ohm, until `vint` equals `vlp`.
        The bench fails where the bisection leaves `out` more than 100 mV from `vref`. Open.
+   * - C6
+     - A bisection on the `vint` pin stayed in one dead state of P10 for every later trial (scratch runs at tt).
+     - ngspice starts each `op` of a control loop from the last solution, so one dead state holds every later
+       trial. Node sets did not move it.
+     - A failed operating point must stop the bisection (S9). The start-up of P10 removed the dead states in
+       the channel benches. Open.
+   * - C7
+     - With the extracted preamplifier in every channel bench, the whole run had passed 38 minutes before its
+       loop-gain benches ended, against a 30 minute aim for the whole of CI. In that run tone gave 11.8 dB
+       at ff_hot, with `out` at its upper rail in the held state, and ff_hot_low found no operating point.
+       At tt it gave 44.00 dB of tone gain, 44.07 dB at 1 kHz, a 9.77 kHz upper edge, 57.8 dB of supply
+       rejection and 17.8 uV of noise.
+     - The extracted netlist adds many capacitor nodes to every operating point of the settle-mode bisection,
+       and the held state is as fragile as with the schematic (C4, C5).
+     - The channel configuration simulates the schematic preamplifier again, and the drawn one is judged
+       alone in its own configuration until the servo rework removes the bisection. Open.
+
+6 Layout
+========
+
+The notes of the drawn preamplifier, made with `make layout` and checked with
+`signoff run signoff/preamp.toml`, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - No.
+     - Failure
+     - Cause
+     - Fix
+   * - D1
+     - Every device generation in the first layout script failed with "wrong # args".
+     - A procedure of the script named `units` replaced Magic's own command, which the kit's generators call.
+     - No procedure is named after a Magic command.
+   * - D2
+     - Cells landed off their computed places.
+     - After another cell was loaded, `box position` was refused, and `getcell` aligned the cell by a bounding
+       box that differs from `box values`.
+     - The box is set explicitly before `getcell CELL child 0 0`.
+   * - D3
+     - pSD.i and pSD.j errors at the gates, which Magic's own rules do not flag.
+     - A gate contact on one end only.
+     - Contacts on both ends, with the script's own via on the upper one.
+   * - D4
+     - M1.b on the 0.15 um start-up device M38.
+     - The generator puts the gate contact's Metal1 0.09 um from the strips.
+     - Poly coverage of 50 for fingers under 0.3 um.
+   * - D5
+     - Wrong finger widths, seven fingers for 90 um in 12.
+     - Integer division in Tcl.
+     - Division in floating point.

@@ -12,7 +12,8 @@ kedbandpreamp design review of the plan
 The plan was read before any design work by reviewers who had no part in it and who worked from the
 requirements and the plan alone. They worked concrete cases by hand from the kit's numbers and ran no
 simulation, so each failing case below is an estimate until its test has run. The plan already carries every
-fix. A second reading of the plan added the cases of section 3.
+fix. A second reading of the plan added the cases of section 3, a review of the revised servo those of section 4,
+and a review of the first landing those of section 5.
 
 2 Findings of the first review
 ==============================
@@ -36,36 +37,39 @@ test or run that covers it, and that run's figure once it exists.
      - serious
      - Weak-inversion injection pair with a 5 uA tail and its fixed gate on `vref`.
      - `offset` bench at every corner, electrode offset +20 and -20 mV. Rows `tone` and `gain_1k` at ss_cold.
-     - `out` less `vref` between -15.5 and -0.7 mV for both signs at every corner but tt at -20 mV, which
-       gives no figure (`offset`, row `offset_electrode`). Tone gain 44.15 dB and gain 44.16 dB at ss_cold.
+     - `out` less `vref` of -2.2 and -4.8 mV at tt and -1.3 and -5.0 mV at ss_cold for +20 and -20 mV, and
+       no state at ff_hot and ff_hot_low (`offset`). Tone gain 44.12 dB and gain 44.16 dB at ss_cold
+       (`tone`, `ac`).
    * - R2
      - At 70 C with cap_cmim 10 % high the input pair's gm falls to about 103 uS and the full-band edge lands
        near 6.1 kHz.
      - serious
      - `C_band` of about 11 pF sized at that case, and the corner ff_hot_low in CI.
      - Row `f_high_full` at ff_hot_low.
-     - 7.62 kHz at ff_hot_low after `C_band` was trimmed (`ac`)
+     - no state at ff_hot_low in full band in the last run (`ac`). The first build's preamplifier gave
+       7.62 kHz there.
    * - R3
      - The usual corners cancel the field-potential edge's two main terms, so its true extremes are never run.
      - serious
      - `C_lfp` of about 21 pF, with fast cap_cmim at ss_cold and slow cap_cmim at ff_hot_low.
      - Row `f_high_lfp` at ss_cold and ff_hot_low.
-     - 311 Hz at ss_cold, 240 Hz at ff_hot_low (`ac`, lfp 1)
+     - 283 Hz at ff_hot_low, and no state at ss_cold (`ac`, lfp 1). The first build's preamplifier gave
+       311 Hz at ss_cold.
    * - R4
      - At ff_hot the pseudo-resistance falls 25 to 50 times, so a 0.05 Hz typical corner moves to several Hz.
      - serious
      - Typical f_low of 0.01 to 0.015 Hz with 30 pF `C_int`, and an injection pair that scales with the input
        pair.
      - Row `f_low` at ff_hot, both ranges.
-     - 0.12 Hz full band, 0.39 Hz field-potential band (`ac`, ff_hot)
+     - 0.29 Hz in the field-potential band, and no state in full band (`ac`, ff_hot)
    * - R5
      - Settle with the pseudo-resistor gates at `vss` gives megohms, and the servo crosses over above the band
        edge with almost no phase margin.
      - serious
      - Settle gate level from a replica branch in `bias`.
      - Rows `pm_main` and `pm_servo` with `settle` low and high, both ranges, every corner.
-     - At least 73.5 deg wherever a figure exists (`lg_main`, `lg_servo`); 12 of 40 loop-gain runs give no
-       figure yet. The first cut had 4.9 deg at tt with settle high, before the servo low-pass was moved.
+     - At least 77.1 deg for the gain loop and 51.0 deg for the servo loop wherever a figure exists
+       (`lg_main`, `lg_servo`); 12 of those 32 runs give no state.
    * - R6
      - Gate tunnelling of a wide PMOS servo input times a stack of 1e12 to 1e14 Ohm moves `out` by volts.
      - serious
@@ -98,15 +102,15 @@ test or run that covers it, and that run's figure once it exists.
      - serious
      - Pseudo-resistor and cap_cmim low-pass between `vint` and the injection gate, and large injection devices.
      - Row `noise` at ff_hot_low.
-     - 12.2 uV at ff_hot_low and 15.0 uV at tt (`noise`). The servo OTA's input pair dominates. The table
-       by device group is not made yet.
+     - 17.0 uV at tt and 15.9 uV at ss_cold, no state at ff_hot_low (`noise`). The servo block gives over
+       90 % of the power (the table by block in doc/noise.rst).
    * - R11
      - At ss_cold in the low half of the supply square wave a triode injection tail turns supply steps into a
        differential current.
      - serious
      - The weak-inversion injection pair leaves its tail in saturation.
      - Rows `psrr` and `tone` at ss_cold.
-     - 68.6 dB and 44.15 dB at ss_cold (`psrr`, `tone`)
+     - 58.4 dB and 44.12 dB at ss_cold (`psrr`, `tone`)
 
 3 Cases of the second reading
 =============================
@@ -141,11 +145,132 @@ The second reading of the plan found three more cases. They are listed below wit
      - Row `noise` at ff_hot and ff_hot_low
      - The case holds. The injection gates' leakage bounds any pseudo-resistor low-pass, so the pair was
        degenerated to gm_inj/gm1 of about 0.2 and the low-pass became the servo OTA's output pole. The noise is
-       15.0 uV at tt and 12.2 uV at ff_hot (`noise`).
+       17.0 uV at tt, and ff_hot gives no state (`noise`).
    * - S3
      - Binding rows could pass on the schematic preamplifier while the drawn one misses them.
      - serious
      - Every deck behind a binding row includes the `preamp` netlist extracted in the same run, fails without
        it, and labels its figures as extracted. Those rows stay open until then.
      - Configuration of the drawn `preamp`
-     - not built
+     - The preamplifier is drawn and passes DRC and LVS alone (`signoff run signoff/preamp.toml`). The
+       channel's rows still simulate its schematic (design note C7).
+
+4 Review of the revised servo
+=============================
+
+The first build showed the servo of the plan wrong, so its sections on the channel, the budgets, the servo
+modes and the simulation method were revised and read again, from the requirements and the revised plan
+alone, by hand calculation. The cases are listed below. The servo of the revised plan is not yet in the
+channel, so most of its tests have not run. The figures that exist come from the first cut's servo or from
+scratch runs named in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 20 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Figure
+   * - F1
+     - At ff_hot with the adverse 20 mV offset the correction moves every `R_p` device 100 mV against a fixed
+       `vpr`, and f_low reaches 3 to 10 Hz. At tt and ss_cold any gate on `vint` passes more than the stack's
+       linear current, so tunnelling, not `vpr`, sets `R_p`.
+     - serious
+     - Size for the forward-biased state, where `R_p` is about 4.4 UT over the current at `vint`, or make that
+       current negligible at every corner, never in between.
+     - `ac` f_low and `offset` at +20 and -20 mV, tt, ss_cold and ff_hot, both ranges
+     - not yet run on the revised servo. Scratch runs (design notes S10 and S11) show that neither state
+       serves as sized: the first passes 0.04 to 0.07 of the drive to `vint`, the second needs devices about
+       0.65 mm long at ff_hot.
+   * - F2
+     - A fixed-gate `R_lp` spreads like `R_p`. At ff_hot_low its corner reaches 9 to 29 Hz, and at ss_cold the
+       injection gates' leakage drops volts across it.
+     - serious
+     - `R_lp` and `R_z` gates from a replica that holds the corner near 1 Hz, with `vpr` setting `R_p` alone.
+     - `noise` at ff_hot_low, `vlp` margin in `offset` at ss_cold
+     - not yet run on a valid operating point (design note S9).
+   * - F3
+     - At power-on with `R_z` unswitched, `C_int` relaxes over 0.16 to 0.53 s and both `C_lp` charge over 0.5
+       to 2 s, so `vint` steps at release and `out` rails.
+     - serious
+     - `R_z` and both `R_lp` switch to a precharge level with `R_p` in settle, and a lasting `under` raises
+       `settle` as `ovl` does.
+     - `startup` (locked row), `release` and `range`
+     - not yet run. The three benches are not built.
+   * - F4
+     - At ff_hot in the field-potential band a fixed degeneration lets gm_inj/gm1 rise 2.3 to 2.5 times, and
+       f_low reaches 1.2 Hz.
+     - serious
+     - Degeneration 16 times higher in the field-potential band, its extra part bypassed in full band.
+     - `ac` f_low in both ranges
+     - f_low of 0.0060 Hz in full band at tt and 0.29 Hz in the field-potential band at ff_hot (`ac`, whole
+       run); 0.0066 Hz in the field-potential band at tt in a single run (`signoff sim ... ac --corner tt`).
+       The first build's fixed degeneration gave 0.0042 against 0.0110 Hz at tt.
+   * - F5
+     - The plan's noise budget is a third of what the first build's preamplifier measured without the servo,
+       and names no change that buys the cut.
+     - serious
+     - Budget rebuilt from the measured breakdown, with filtered bias lines and a smaller R1 as the cuts.
+     - `noise` at every corner with the table by device group
+     - 17.0 uV at tt and 15.9 uV at ss_cold, no state at ff_hot and ff_hot_low (`noise`). The preamplifier
+       with its bias gives 15.8 uV^2 at tt (doc/noise.rst).
+   * - F6
+     - A 1 Ohm pin cannot resolve 0.01 fA in double precision, and scaling the servo capacitors 1e4 times
+       moves the low-pass pole into the crossover.
+     - minor
+     - A pin of 1e12 Ohm or more, ABSTOL 1e-19, GMIN 1e-18 or shown harmless, and a scale of at most 100.
+     - The `equilibrium` make target against the benches' offsets
+     - not yet run. A scratch bisection through 1e12 Ohm at tt closed to 0.2 fA, but on ngspice's transient
+       fallback, so that figure means nothing (design note S9).
+   * - F7
+     - The cap_cmim items add to 107 pF and 0.071 mm^2, not 80 pF.
+     - minor
+     - Total restated as about 110 pF.
+     - The drawn floorplan
+     - not yet drawn
+
+5 Review of the first landing
+=============================
+
+The first build was read as at a design review, from its netlists, decks and waveforms, and its main job was
+run on a clean clone. The findings are listed below. Each stays open until the revised servo is in the
+channel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 20 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Figure
+   * - L1
+     - Every met row comes from a state found with `settle` high and then held through 1e22 H on four servo
+       nodes. Released at tt, the free channel drifted +110 mV in 0.25 s and was still rising.
+     - serious
+     - Benches start from the normal-mode equilibrium, and every transient opens its pins before its record.
+     - `release` bench and the `equilibrium` make target
+     - not yet run. Neither is built, and the benches still start from the held settle state.
+   * - L2
+     - 89 % of the input noise power comes from the servo OTA's 0.09 um^2 input pair on its summing node.
+     - serious
+     - The servo compares `out` with `vref` directly and reaches the injection gate through a fixed low-pass.
+     - `noise` at every corner with the table by device group
+     - not yet fixed. The servo block gives 265.6 of the 17.0 uV squared at tt (`noise`).
+   * - L3
+     - The summing and replica nodes are set by tunnelling, and the tiny inputs give 20.7 mV of offset sigma.
+     - serious
+     - As for L2, with difference-amplifier inputs of 50 um^2 or more.
+     - `offset` from the equilibrium, +20 and -20 mV, and `offset_sigma` over 30 samples
+     - not yet fixed. Offset sigma 19.9 mV over 29 of 30 samples at tt (`offset`).
+   * - L4
+     - 12 of 40 loop-gain runs and one offset run give no figure.
+     - serious
+     - As for L1, with one pinned node at most.
+     - `lg_main`, `lg_servo` and `lg_buffer` at every corner, both ranges, settle low and high
+     - not yet fixed. 22 of 40 loop-gain runs and 4 of 8 offset runs give a figure in the last run.

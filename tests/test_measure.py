@@ -302,3 +302,42 @@ def test_loop_bench_with_unequal_sweeps_fails(tmp_path):
 
 def test_unknown_bench_is_refused():
     assert measure.main(["nobench"]) == 2
+
+
+# ------------------------------------------------------------------------------
+# Noise by block
+# ------------------------------------------------------------------------------
+
+def test_noise_summary_keeps_device_totals():
+    devices = measure.read_noise_summary(CASES / "noise_summary.txt")
+    assert len(devices) == 4
+    assert devices["n.xchannel.xloops.xpreamp.xm18.nsg13_lv_pmos"] == pytest.approx(6e-12)
+
+
+def test_noise_groups_add_powers_by_block():
+    groups = measure.noise_groups(measure.read_noise_summary(CASES / "noise_summary.txt"))
+    assert groups["preamp"] == pytest.approx(12.5e-12)
+    assert groups["servo"] == pytest.approx(1e-12)
+
+
+def test_noise_groups_without_the_loops_level():
+    groups = measure.noise_groups({"n.xchannel.xservo.xmin.nsg13_lv_nmos": 3e-12,
+                                   "n.xchannel.xbias.xm1.nsg13_lv_nmos": 1e-12})
+    assert groups == pytest.approx({"servo": 3e-12, "bias": 1e-12})
+
+
+def test_noise_groups_in_either_order():
+    devices = measure.read_noise_summary(CASES / "noise_summary.txt")
+    reversed_devices = dict(reversed(list(devices.items())))
+    assert measure.noise_groups(reversed_devices) == pytest.approx(measure.noise_groups(devices))
+
+
+def test_noise_summary_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.read_noise_summary(tmp_path / "absent.txt")
+    (tmp_path / "summary.txt").write_text("inoise_total_n.xchannel.xloops.xpreamp.xm1.n = lots\n")
+    with pytest.raises(measure.MeasureError, match="unreadable"):
+        measure.read_noise_summary(tmp_path / "summary.txt")
+    (tmp_path / "summary.txt").write_text("no noise here\n")
+    with pytest.raises(measure.MeasureError, match="no device"):
+        measure.read_noise_summary(tmp_path / "summary.txt")

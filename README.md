@@ -8,7 +8,8 @@ offset by injecting a current into the preamplifier's folding nodes. Cascoded bi
 give a low-power field-potential band, and a two-stage Miller buffer drives the 2 pF column line.
 
 This is a first cut. The whole channel is built from transistors and the kit's passives, and it amplifies its
-tone at the typical corner. Sections 3 and 4 say what is met and what is open.
+tone at every corner. The preamplifier is drawn in Magic and passes DRC and LVS. The servo of the revised plan,
+which must replace the first cut's servo, is not built yet. Sections 3 and 4 say what is met and what is open.
 
 ## 1 Block diagram
 
@@ -28,12 +29,13 @@ The diagram below shows the signal path and the two loops.
 ```
 
 The leaf cells are xschem schematics in `cells/`, one block a file. `cells/channel.spice` joins them with
-estimated wire loads.
+estimated wire loads. The injection pair's reference gate is tied to `vref` in the channel until the revised
+servo drives it.
 
 | Cell | Contents |
 |---|---|
 | `bias` | cascoded NMOS sinks from `iref`, range scaling by `lfp`, settle gate level from a replica |
-| `preamp` | folded-cascode OTA with a booster, degenerated weak-inversion injection pair, rhigh divider, `C_band`, switched `C_lfp` |
+| `preamp` | folded-cascode OTA with a booster and a start-up, degenerated weak-inversion injection pair whose degeneration rises 16 times with `lfp`, rhigh divider, `C_band`, switched `C_lfp`; drawn by `layout/preamp.tcl` |
 | `servo` | subthreshold OTA integrator, pseudo-resistor stacks, `C_int`, replica input, output low-pass, three-level gate switch |
 | `buffer` | two-stage Miller follower for 2 pF |
 | `overload` | window comparator on `out`: `ovl` above the window, `under` below it |
@@ -55,8 +57,8 @@ The channel's pins are listed below.
 
 ## 2 Tools and commands
 
-The project needs `signoff`, the sign-off command installed on these machines, together with ngspice, xschem
-and the IHP SG13G2 kit under `PDK_ROOT`. Only a `signoff run` that ends in SIGNOFF PASS is signed off. Until
+The project needs `signoff`, the sign-off command installed on these machines, together with ngspice, xschem,
+Magic, KLayout and the IHP SG13G2 kit under `PDK_ROOT`. Only a `signoff run` that ends in SIGNOFF PASS is signed off. Until
 then the run ends in SIGNOFF OPEN, and every open item stands in `signoff/pending`.
 
 Two commands do all the set-up and work on a fresh machine.
@@ -64,10 +66,13 @@ Two commands do all the set-up and work on a fresh machine.
 | Command | What it does |
 |---|---|
 | `make` | netlists the leaf cells and runs the `tone`, `ac` and `noise` benches at tt, printing their figures |
-| `make test` | the measurement tests, then `signoff run` whole on each configuration in `signoff/`, then the open items |
+| `make test` | the measurement tests, the preamplifier's layout, then `signoff run` whole on each configuration in `signoff/`, then the open items |
 
 `.ci/run` installs what the project uses and calls `make test`. `signoff/kedbandpreamp.limits.toml` is the
-project's copy of the locked limits.
+project's copy of the locked limits. `signoff/kedbandpreamp.toml` judges the whole channel, and
+`signoff/preamp.toml` judges the drawn preamplifier alone (DRC, LVS and one row on its extracted netlist).
+`make layout` draws the preamplifier into `build/layout/`, and `make layout_plot` renders
+`doc/preamp_layout.png`.
 
 The benches are plain ngspice decks in `benches/`. `benches/fixture.sp` holds the electrode, the supply with its
 square wave, the reference driver of 10 kOhm, the control drivers and the load. `benches/measure.py` takes the
@@ -76,50 +81,56 @@ figures from what the decks write, and `tests/test_measure.py` holds its known-a
 ## 3 Results
 
 The figures below come from one `signoff run signoff/kedbandpreamp.toml` over the schematic netlists of the
-leaf cells. Each names its bench and corner. No layout exists yet, so no figure is from an extracted netlist.
-A dash marks a run that gave no figure (section 5).
+leaf cells. Each names its bench and corner. Every bench starts from the settle-mode state held through 1e22 H
+(section 5), not from the channel's normal-mode equilibrium. A dash marks a run that found no state.
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_low | Bench |
 |---|---|---|---|---|---|---|
-| Tone gain at 1 kHz with supply square wave | 42 to 46 dB | 44.10 | 44.15 | 43.84 | 43.85 | `tone` |
-| Gain at 1 kHz, full band | 42 to 46 dB | 44.11 | 44.16 | 43.85 | 43.86 | `ac`, lfp 0 |
-| Lower corner, full band | at most 1 Hz | 0.0042 | 0.0002 | 0.12 | 0.093 | `ac`, lfp 0 |
-| Lower corner, field-potential band | at most 1 Hz | 0.011 | 0.0006 | 0.39 | 0.28 | `ac`, lfp 1 |
-| Upper corner, full band | at least 7.3 kHz | 10.19 | 12.69 | 9.41 | 7.62 | `ac`, lfp 0 |
-| Upper corner, field-potential band | 200 to 400 Hz | 263 | 311 | 297 | 240 | `ac`, lfp 1 |
-| Input noise, 10 Hz to 7.5 kHz | at most 5 uV | 15.0 | 14.0 | 12.2 | 12.2 | `noise` |
-| Supply rejection at 1 kHz | at least 50 dB | 65.3 | 68.6 | 63.8 | 62.7 | `psrr` |
-| Power, full band | at most 60 uW | 36.5 | | | | `power`, lfp 0 |
-| Power, field-potential band (stretch) | at most 15 uW | 6.7 | | | | `power`, lfp 1 |
-| Gain-loop margin, full band, settle low and high | at least 45 deg | 86.4, 79.8 | 85.5, 78.9 | - | 88.6, 84.2 | `lg_main`, lfp 0 |
-| Gain-loop margin, field-potential band, settle low and high | at least 45 deg | - | 90.0, 89.3 | 94.4, 93.2 | 94.5, 93.4 | `lg_main`, lfp 1 |
-| Servo-loop margin, full band, settle low and high | at least 45 deg | 91.6, 74.7 | - | - | 90.1, 80.3 | `lg_servo`, lfp 0 |
-| Servo-loop margin, field-potential band, settle low and high | at least 45 deg | 94.8, 79.9 | - | 95.5, 74.4 | 92.0, 73.5 | `lg_servo`, lfp 1 |
-| Buffer margin, full band | at least 45 deg | 79.0 | - | - | 80.0 | `lg_buffer`, lfp 0 |
-| Buffer margin, field-potential band | at least 45 deg | 66.5 | 69.4 | 60.9 | 67.8 | `lg_buffer`, lfp 1 |
+| Tone gain at 1 kHz with supply square wave | 42 to 46 dB | 44.02 | 44.12 | 43.54 | 43.76 | `tone` |
+| Gain at 1 kHz, full band | 42 to 46 dB | 44.04 | 44.16 | - | - | `ac`, lfp 0 |
+| Lower corner, full band | at most 1 Hz | 0.0060 | 0.00027 | - | - | `ac`, lfp 0 |
+| Lower corner, field-potential band | at most 1 Hz | - | - | 0.29 | 0.13 | `ac`, lfp 1 |
+| Upper corner, full band | at least 7.3 kHz | 10.18 | 12.57 | - | - | `ac`, lfp 0 |
+| Upper corner, field-potential band | 200 to 400 Hz | - | - | 367 | 283 | `ac`, lfp 1 |
+| Input noise, 10 Hz to 7.5 kHz | at most 5 uV | 17.0 | 15.9 | - | - | `noise` |
+| Supply rejection at 1 kHz | at least 50 dB | 57.95 | 58.42 | - | - | `psrr` |
+| Power, full band | at most 60 uW | 37.2 | | | | `power`, lfp 0 |
+| Power, field-potential band (stretch) | at most 15 uW | - | | | | `power`, lfp 1 |
+| Gain-loop margin, full band, settle low and high | at least 45 deg | 86.7, 78.8 | 85.8, 77.1 | - | 88.8, 80.4 | `lg_main`, lfp 0 |
+| Gain-loop margin, field-potential band, settle low and high | at least 45 deg | - | - | 111.6, 110.3 | 107.4, 106.5 | `lg_main`, lfp 1 |
+| Servo-loop margin, full band, settle low and high | at least 45 deg | 92.7, 72.8 | 93.7, 71.3 | - | 90.3, 51.0 | `lg_servo`, lfp 0 |
+| Servo-loop margin, field-potential band, settle low and high | at least 45 deg | - | - | 93.9, 82.9 | 91.6, 83.8 | `lg_servo`, lfp 1 |
+| Buffer margin, full band | at least 45 deg | - | 86.0 | - | - | `lg_buffer`, lfp 0 |
+| Buffer margin, field-potential band | at least 45 deg | - | - | - | 69.0 | `lg_buffer`, lfp 1 |
 
-The `offset` bench gives `out` less `vref` between -15.5 and -0.7 mV for electrode offsets of +20 and -20 mV
-at every corner, except tt at -20 mV, which gives no figure. Over 30 mismatch samples at tt one found no
-operating point, and the other 29 give a sigma of 20.7 mV against a stretch limit of 10 mV.
+The `offset` bench gives `out` less `vref` of -2.2 and -4.8 mV at tt and -1.3 and -5.0 mV at ss_cold for
+electrode offsets of +20 and -20 mV, and finds no state at ff_hot and ff_hot_low. Over 30 mismatch samples at
+tt one stops on a time step too small, and the other 29 give a sigma of 19.9 mV against a stretch limit of
+10 mV. `doc/noise.rst` splits the noise by block.
 
-The CPU time of the `tone` bench at tt is 34.4 s (`signoff sim signoff/kedbandpreamp.toml tone --corner tt`),
-most of it the settle-mode bisection. `.ci/run` on a clean clone with an empty HOME took 506 s of wall time and
-63 minutes of CPU time on 8 cores, nearly all of it the whole `signoff run`. Each CI run prints its own time on
-its closing line.
+The drawn preamplifier alone (`signoff run signoff/preamp.toml`) has no DRC error, matches its schematic, and
+gives a transconductance from `in` to `vo1` of 136.5 uS at tt, 148.8 at ss_cold, 120.1 at ff_hot and 120.0 at
+ff_hot_low against at least 105 uS, all from its extracted netlist. Its area is 70,372 um^2.
+
+CPU_TIMES
 
 ## 4 Open items
 
-The channel meets its tone, gain, band-edge, supply-rejection and power rows at all four corners, and every
-loop margin wherever a figure exists. Two faults stand out.
+The channel meets its tone row at every corner and its power row, and every loop margin that has a figure.
+Three faults stand out.
 
-1. The noise is 15.0 uV at tt against 5 uV. The servo OTA's input pair must stay at 0.09 um^2 to keep its gate
-   leakage out of the 1e13 Ohm summing node, and its flicker noise reaches the input through the injection
-   pair. A pseudo-resistor low-pass below the band cannot carry the injection gates' leakage at every corner.
-2. Twelve of the 40 loop-gain runs and one offset run give no figure, because ngspice finds no operating point
-   there (section 5).
+1. The first cut's servo is wrong for a DC-coupled channel. Its figures come from a state found with settle
+   high and then held. Released at tt, the free channel drifted +110 mV in 0.25 s and was still rising, and
+   its 0.09 um^2 input pair gives over 90 % of the noise, 17.0 uV at tt against 5 uV. The servo of the revised
+   plan is not built yet: two drafts and one study reached no working state (`doc/design_notes.rst`, S8 to
+   S12).
+2. At ff_hot and ff_hot_low in full band, and at tt and ss_cold in the field-potential band, the benches find no
+   state (section 5), so those rows give no figure.
+3. The binding rows still simulate the schematic preamplifier. With the extracted one, the whole run took more
+   than 38 minutes.
 
-The startup bench, the control logic, the Verilog-A model, the drawn preamplifier and the planted faults are not
-built yet. `signoff/pending` lists each of these with its reason.
+The startup, release, overload and range benches, the control logic, the Verilog-A model and two of the
+planted faults are not built yet. `signoff/pending` lists each of these with its reason.
 
 ## 5 Simulation method
 
@@ -134,5 +145,7 @@ transient operating point after the hold.
 
 ## 6 Documents
 
-`doc/design_review.rst` keeps the review of the plan and its cases with the runs that cover them.
-`doc/design_notes.rst` keeps each design failure met while building, with its cause and fix.
+`doc/design_review.rst` keeps the review of the plan, of the revised servo and of the first landing, with the
+runs that cover each case. `doc/design_notes.rst` keeps each design failure met while building, with its cause
+and fix. `doc/noise.rst` gives the channel's noise by block. `doc/preamp_layout.png` shows the drawn
+preamplifier.
