@@ -95,8 +95,8 @@ test or run that covers it, and that run's figure once it exists.
      - serious
      - Startup bench of at most 30 ms without a forced small step.
      - CPU time of `tone` and `startup` at one corner, and of the whole CI run.
-     - `tone` 34.4 s at tt, and the whole CI run 506 s wall and 63 CPU minutes on 8 cores. `startup` not
-       built.
+     - `tone` 43.1 s of CPU at tt (`signoff sim`), and the whole CI run 728 s wall and 75 CPU minutes on 8
+       cores (`.ci/run` on a clean clone). `startup` not built.
    * - R10
      - The servo OTA's noise at `vint` would add about 19 uV^2 in band.
      - serious

@@ -112,7 +112,10 @@ The drawn preamplifier alone (`signoff run signoff/preamp.toml`) has no DRC erro
 gives a transconductance from `in` to `vo1` of 136.5 uS at tt, 148.8 at ss_cold, 120.1 at ff_hot and 120.0 at
 ff_hot_low against at least 105 uS, all from its extracted netlist. Its area is 70,372 um^2.
 
-CPU_TIMES
+The longest single bench run is `tone` at tt, 43.1 s of CPU time (`signoff sim signoff/kedbandpreamp.toml
+tone --corner tt`); the four `lg_servo` runs at tt took 107.6 s together and `noise` at tt 38.7 s. `.ci/run` on
+a clean clone with an empty HOME took 728 s of wall time and 75 minutes of CPU time on 8 cores, nearly all of it
+the two `signoff run`s. Each CI run prints its own time on its closing line.
 
 ## 4 Open items
 
