@@ -10,7 +10,7 @@ XSCHEMRC   := $(KIT)/libs.tech/xschem/xschemrc
 PYTHON     ?= python3
 MAIN_BENCH := tone ac noise
 
-.PHONY: all netlists typical test unit signoff layout layout_plot clean
+.PHONY: all netlists typical test unit signoff layout layout_plot crossings clean
 
 # ------------------------------------------------------------------------------
 # Main job: netlists and the typical tone, ac and noise benches
@@ -71,6 +71,21 @@ signoff: netlists layout
 	done; \
 	echo; echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep .; \
 	exit $$status
+
+# ------------------------------------------------------------------------------
+# Crossings outside CI, recorded in doc/design_notes.rst
+# ------------------------------------------------------------------------------
+
+CROSSINGS        := ss_cold_high ss_hot_low ff_cold_high ff_cold_low tt_hot_low ss_cold_passives ff_hot_passives
+CROSSING_BENCHES := tone ac lg_buffer
+
+# A missed row or a run with no state is printed, not fatal, so that every
+# crossing is run and recorded.
+crossings: netlists
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	    signoff sim sweeps/sweeps.toml $$bench --corner $$corner --out build/signoff/crossing.$$corner.$$bench \
+	        | grep -v '^Not a sign-off'; \
+	done; done
 
 clean:
 	rm -rf build

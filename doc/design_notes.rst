@@ -312,3 +312,70 @@ The notes of the drawn preamplifier, made with `make layout` and checked with
      - Wrong finger widths, seven fingers for 90 um in 12.
      - Integer division in Tcl.
      - Division in floating point.
+
+7 Crossings
+===========
+
+`make crossings` ran the `tone`, `ac` and `lg_buffer` benches once at each crossing of supply, temperature and
+process that the sign-off corners leave out, with the schematic netlists and the first cut's servo. Each run
+took the settle-mode state held through 1e22 H, as in the sign-off run. The whole target took 21 minutes of
+wall time and 26.5 minutes of CPU. The table gives each figure, and "no state" where the bisection or the
+operating point failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 22 22 15 15
+
+   * - Crossing
+     - Tone, dB
+     - `ac` full band: gain dB, f_low Hz, f_high kHz
+     - `ac` field-potential band: gain dB, f_low Hz, f_high Hz
+     - Buffer margin, full band
+     - Buffer margin, field-potential band
+   * - ss, 1.32 V, 0 C
+     - 44.13
+     - 44.15, 0.00027, 12.63
+     - no state
+     - no state
+     - no state
+   * - ss, 1.08 V, 70 C
+     - 44.05
+     - 44.08, 0.023, 8.41
+     - no state
+     - 82.1 deg
+     - 70.3 deg
+   * - ff, 1.32 V, 0 C
+     - 43.84
+     - no state
+     - no state
+     - no state
+     - no state
+   * - ff, 1.08 V, 0 C
+     - 44.12
+     - 44.14, 0.0038, 9.18
+     - no state
+     - no state
+     - no state
+   * - tt, 1.08 V, 70 C
+     - 44.00
+     - 44.02, 0.040, 8.21
+     - 29.73, 0.032, 280
+     - 81.7 deg
+     - 69.1 deg
+   * - ss, 1.08 V, 0 C, fast rhigh, slow cap_cmim
+     - 43.93
+     - 43.97, 0.00062, 10.26
+     - no state
+     - no state
+     - no state
+   * - ff, 1.32 V, 70 C, slow rhigh, slow cap_cmim
+     - 43.66
+     - 43.68, 1.04, 7.79
+     - 30.56, 0.14, 298
+     - 81.3 deg
+     - 68.2 deg
+
+Every figure that exists meets its row but one: f_low in full band reaches 1.04 Hz at ff, 1.32 V, 70 C with
+slow passives, against at most 1 Hz. There the servo's pseudo-resistors are at their lowest and the slow
+cap_cmim lowers `C_int`, and the sign-off corner ff_hot, with fast passives, gives no state in full band. The
+servo rework must size f_low at this crossing. The runs with no state fail as the sign-off corners do.

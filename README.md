@@ -72,7 +72,8 @@ Two commands do all the set-up and work on a fresh machine.
 project's copy of the locked limits. `signoff/kedbandpreamp.toml` judges the whole channel, and
 `signoff/preamp.toml` judges the drawn preamplifier alone (DRC, LVS and one row on its extracted netlist).
 `make layout` draws the preamplifier into `build/layout/`, and `make layout_plot` renders
-`doc/preamp_layout.png`.
+`doc/preamp_layout.png`. `make crossings` runs the block benches at the crossings of supply, temperature and
+process outside CI, through `sweeps/sweeps.toml`; its results are in section 7 of `doc/design_notes.rst`.
 
 The benches are plain ngspice decks in `benches/`. `benches/fixture.sp` holds the electrode, the supply with its
 square wave, the reference driver of 10 kOhm, the control drivers and the load. `benches/measure.py` takes the
