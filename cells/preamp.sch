@@ -25,7 +25,7 @@ C {lab_pin.sym} 220 -1270 0 0 {name=l1 lab=pin_source}
 C {lab_pin.sym} 220 -1330 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} 180 -1300 0 0 {name=l3 lab=ibias}
 C {lab_pin.sym} 220 -1300 0 0 {name=l4 lab=vdd}
-T {unit source, 1 uA, gm/Id 22} 140 -1240 0 0 0.2 0.2 {}
+T {unit source, 1 uA, L of 8 um for low flicker current} 140 -1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -1300 0 0 {name=M2 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -1270 0 0 {name=l5 lab=ibias}
 C {lab_pin.sym} 720 -1330 0 0 {name=l6 lab=pin_source}
@@ -37,7 +37,7 @@ C {lab_pin.sym} 1220 -1270 0 0 {name=l9 lab=bias_n_source}
 C {lab_pin.sym} 1220 -1330 0 0 {name=l10 lab=vdd}
 C {lab_pin.sym} 1180 -1300 0 0 {name=l11 lab=ibias}
 C {lab_pin.sym} 1220 -1300 0 0 {name=l12 lab=vdd}
-T {half unit, 0.5 uA} 1140 -1240 0 0 0.2 0.2 {}
+T {half unit, 0.5 uA, L as M1} 1140 -1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -1300 0 0 {name=M4 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 -1270 0 0 {name=l13 lab=bias_n}
 C {lab_pin.sym} 1720 -1330 0 0 {name=l14 lab=bias_n_source}
@@ -61,7 +61,7 @@ C {lab_pin.sym} 720 -1070 0 0 {name=l25 lab=cascode_n_source}
 C {lab_pin.sym} 720 -1130 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 680 -1100 0 0 {name=l27 lab=ibias}
 C {lab_pin.sym} 720 -1100 0 0 {name=l28 lab=vdd}
-T {quarter unit, 0.25 uA} 640 -1040 0 0 0.2 0.2 {}
+T {quarter unit, 0.25 uA, L as M1} 640 -1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -1100 0 0 {name=M8 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -1070 0 0 {name=l29 lab=cascode_n}
 C {lab_pin.sym} 1220 -1130 0 0 {name=l30 lab=cascode_n_source}
@@ -118,7 +118,7 @@ C {lab_pin.sym} 220 -510 0 0 {name=l61 lab=tail_source}
 C {lab_pin.sym} 220 -570 0 0 {name=l62 lab=vdd}
 C {lab_pin.sym} 180 -540 0 0 {name=l63 lab=ibias}
 C {lab_pin.sym} 220 -540 0 0 {name=l64 lab=vdd}
-T {tail, 10 units, 10 uA} 140 -480 0 0 0.2 0.2 {}
+T {tail, 10 units, 10 uA, L as M1} 140 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -540 0 0 {name=M17 l=1u w=160u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -510 0 0 {name=l65 lab=tail}
 C {lab_pin.sym} 720 -570 0 0 {name=l66 lab=tail_source}
@@ -142,7 +142,7 @@ C {lab_pin.sym} 2220 -510 0 0 {name=l77 lab=inject_source}
 C {lab_pin.sym} 2220 -570 0 0 {name=l78 lab=vdd}
 C {lab_pin.sym} 2180 -540 0 0 {name=l79 lab=ibias}
 C {lab_pin.sym} 2220 -540 0 0 {name=l80 lab=vdd}
-T {injection tail, 5 units, 5 uA} 2140 -480 0 0 0.2 0.2 {}
+T {injection tail, 5 units, 5 uA, L as M1} 2140 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -340 0 0 {name=M21 l=1u w=80u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -310 0 0 {name=l81 lab=inject_tail}
 C {lab_pin.sym} 220 -370 0 0 {name=l82 lab=inject_source}
@@ -154,7 +154,7 @@ C {lab_pin.sym} 720 -310 0 0 {name=l85 lab=fold_left}
 C {lab_pin.sym} 720 -370 0 0 {name=l86 lab=inject_left}
 C {lab_pin.sym} 680 -340 0 0 {name=l87 lab=vlp}
 C {lab_pin.sym} 720 -340 0 0 {name=l88 lab=inject_left}
-T {injection, input density, 90 um2 so its gate leaks under 10 pA} 640 -280 0 0 0.2 0.2 {}
+T {injection, 90 um2 so its gate leaks under 10 pA} 640 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -340 0 0 {name=M23 l=1u w=90u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -310 0 0 {name=l89 lab=fold_right}
 C {lab_pin.sym} 1220 -370 0 0 {name=l90 lab=inject_right}
@@ -222,7 +222,7 @@ C {lab_pin.sym} 2220 250 0 0 {name=l129 lab=boost_source}
 C {lab_pin.sym} 2220 190 0 0 {name=l130 lab=vdd}
 C {lab_pin.sym} 2180 220 0 0 {name=l131 lab=ibias}
 C {lab_pin.sym} 2220 220 0 0 {name=l132 lab=vdd}
-T {quarter unit, booster load} 2140 280 0 0 0.2 0.2 {}
+T {quarter unit, booster load, L as M1} 2140 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 420 0 0 {name=M34 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 450 0 0 {name=l133 lab=boost_gate}
 C {lab_pin.sym} 220 390 0 0 {name=l134 lab=boost_source}
