@@ -16,17 +16,20 @@
 .param square_amplitude = 0
 .param input_ac         = 0
 .param supply_ac        = 0
+.param supply_start     = 1
+.param settle_stop      = 1
 
 * ------------------------------------------------------------------------------
 * Supply shared with the multiplexer and ADC logic
 * ------------------------------------------------------------------------------
-vsupply  supply_dc 0         dc {vdd} ac {supply_ac}
+* supply_start below 1 ramps the supply, the reference and iref up from that fraction in 10 us.
+vsupply  supply_dc 0         dc {supply_start * vdd} ac {supply_ac} pwl(0 {supply_start * vdd} 10u {vdd})
 vsquare  vdd       supply_dc dc 0 pulse({-square_amplitude} {square_amplitude} 0 1n 1n {100u - 1n} 200u)
 
 * ------------------------------------------------------------------------------
 * Reference driver of a sixteen-channel tile
 * ------------------------------------------------------------------------------
-vreference reference_source 0   dc 0.45
+vreference reference_source 0   dc {supply_start * 0.45} pwl(0 {supply_start * 0.45} 10u 0.45)
 rreference reference_source vref 10k noisy=0
 
 * ------------------------------------------------------------------------------
@@ -41,13 +44,15 @@ clayer   electrode        in               3100p
 * ------------------------------------------------------------------------------
 * Control pins through their drivers
 * ------------------------------------------------------------------------------
-vpr_source     vpr_drive    0 dc {vpr_level}
+vpr_source     vpr_drive    0 dc {supply_start * vpr_level} pwl(0 {supply_start * vpr_level} 10u {vpr_level})
 rpr            vpr_drive    vpr    10k noisy=0
 vlfp_source    lfp_drive    0 dc {lfp * vdd}
 rlfp           lfp_drive    lfp    1k  noisy=0
+* settle_stop sets when a transient lowers a settle raised by settle_start, with a 1 ns edge.
 vsettle_source settle_drive 0 dc {max(settle, settle_start) * vdd}
++ pwl(0 {max(settle, settle_start) * vdd} {settle_stop} {max(settle, settle_start) * vdd} {settle_stop + 1n} {settle * vdd})
 rsettle        settle_drive settle 1k  noisy=0
-iref_source    vdd          iref   dc 1u
+iref_source    vdd          iref   dc {supply_start * 1u} pwl(0 {supply_start * 1u} 10u 1u)
 
 * ------------------------------------------------------------------------------
 * Column line and ADC sampling capacitor

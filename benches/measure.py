@@ -96,6 +96,46 @@ def fourier_gain_db(time, output, source, frequency, start):
     return 20 * math.log10(abs(fourier_amplitude(time, output, frequency, start)) / reference)
 
 
+def period_means(time, signal, period, step):
+    """Means of signal over one period, for windows that start every step; returns (window centres, means).
+
+    Taking the mean over whole periods of the tone leaves the output's slow level,
+    which is what the servo sets.
+    """
+    if numpy.any(numpy.diff(time) <= 0):
+        raise MeasureError("time does not rise")
+    if time[-1] - time[0] < period:
+        raise MeasureError(f"the record is shorter than one period of {period:g} s")
+    starts = numpy.arange(time[0], time[-1] - period + 1e-12, step)
+    offsets = (numpy.arange(64) + 0.5) * period / 64
+    means = [numpy.interp(start + offsets, time, signal).mean() for start in starts]
+    return starts + period / 2, numpy.array(means)
+
+
+def settle_time(time, deviation, limit):
+    """First time from which the deviation stays within +/- limit to the end of the record."""
+    outside = numpy.flatnonzero(numpy.abs(deviation) > limit)
+    if outside.size == 0:
+        return time[0]
+    if outside[-1] == len(deviation) - 1:
+        raise MeasureError(f"the output is still {deviation[-1] * 1e3:+.1f} mV from the reference at the end of the record")
+    return time[outside[-1] + 1]
+
+
+def release_figures(time, deviation, release, period):
+    """Step of the output's slow level across the release, and its largest departure after it.
+
+    The step compares the period means that end at the release and start one
+    period after it.
+    """
+    if not (time[0] <= release - period / 2 and release + 1.5 * period <= time[-1]):
+        raise MeasureError(f"the record does not hold a whole period on both sides of the release at {release:g} s")
+    before = numpy.interp(release - period / 2, time, deviation)
+    after = numpy.interp(release + 1.5 * period, time, deviation)
+    following = deviation[time >= release + 1.5 * period]
+    return after - before, following[numpy.argmax(numpy.abs(following))]
+
+
 def mean_power(time, current, voltage):
     """Mean power delivered by a supply source; ngspice counts current into the source's plus terminal."""
     if numpy.any(numpy.diff(time) <= 0):
@@ -332,11 +372,31 @@ def loop(folder):
     return figures
 
 
+WINDOW = 0.05
+SETTLE_RECORD_AFTER = 5e-3
+
+
+def startup(folder):
+    table = read_table(folder / "startup.txt")
+    time, settle = column(table, "time"), column(table, "v(settle)")
+    high = settle > settle.max() / 2
+    if not high.any() or high[-1]:
+        raise MeasureError("settle does not fall within the record")
+    release = time[numpy.flatnonzero(high)[-1] + 1]
+    if time[-1] - release < SETTLE_RECORD_AFTER:
+        raise MeasureError(f"the record ends {1e3 * (time[-1] - release):.1f} ms after the release, under {1e3 * SETTLE_RECORD_AFTER:g} ms")
+    period = 1.0 / TONE_HZ
+    centres, deviation = period_means(time, column(table, "v(out)") - column(table, "v(vref)"), period, period / 10)
+    step, drift = release_figures(centres, deviation, release, period)
+    return {"settle_ms": 1e3 * settle_time(centres, deviation, WINDOW), "release_ms": 1e3 * release,
+            "step_mv": 1e3 * step, "drift_mv": 1e3 * drift}
+
+
 def offset(folder):
     return {}
 
 
-BENCHES = {"offset": offset, "tone": tone, "ac": ac, "noise": noise, "psrr": psrr, "power": power, "loop": loop}
+BENCHES = {"offset": offset, "startup": startup, "tone": tone, "ac": ac, "noise": noise, "psrr": psrr, "power": power, "loop": loop}
 
 
 def main(arguments):

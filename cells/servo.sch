@@ -98,9 +98,9 @@ C {lab_pin.sym} 200 370 0 1 {name=l49 lab=vint}
 C {lab_pin.sym} 200 430 0 1 {name=l50 lab=vss}
 T {1 pF, dominant pole of the OTA} 260 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 620 400 0 0 {name=CI model=cap_cmim w=141.4u l=141.4u m=1 spiceprefix=X}
-C {lab_pin.sym} 620 370 0 1 {name=l51 lab=sum}
-C {lab_pin.sym} 620 430 0 1 {name=l52 lab=vint}
-T {C_int 30 pF} 680 330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 370 0 1 {name=l51 lab=vint}
+C {lab_pin.sym} 620 430 0 1 {name=l52 lab=sum}
+T {C_int 30 pF. Its second terminal is on sum, because the kit model's 55 mOhm in series with the first would sit on a 1e13 Ohm node and defeat the operating point.} 680 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 400 0 0 {name=MS1 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 430 0 1 {name=l53 lab=input1}
 C {lab_pin.sym} 1020 400 0 0 {name=l54 lab=gate}
@@ -150,9 +150,9 @@ C {lab_pin.sym} 1480 570 0 1 {name=l83 lab=replica3}
 C {lab_pin.sym} 1480 600 0 1 {name=l84 lab=replica3}
 T {replica of the input stack} 1520 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1880 600 0 0 {name=CR model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 1880 570 0 1 {name=l85 lab=replica}
-C {lab_pin.sym} 1880 630 0 1 {name=l86 lab=vref}
-T {2 pF replica capacitor, returned to vref so that the integrator follows the reference in band} 1940 530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1880 570 0 1 {name=l85 lab=vref}
+C {lab_pin.sym} 1880 630 0 1 {name=l86 lab=replica}
+T {2 pF replica capacitor, returned to vref so that the integrator follows the reference in band, second terminal on replica as for C_int} 1940 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2300 600 0 0 {name=RL w=0.5e-6 l=33.7e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2300 570 0 1 {name=l87 lab=vint}
 C {lab_pin.sym} 2300 630 0 1 {name=l88 lab=vlp}

@@ -216,6 +216,29 @@ The notes of the servo and the overload comparator are listed below.
      - gm_inj/gm1 of about 0.2 turns the input pair's 36 mV of offset and leakage drop into a wide swing at
        the injection gates, and so at `vint`.
      - A larger gm_inj/gm1, nearer the 0.5 of the first review, would cut the swing to about 85 mV. Open.
+   * - S13
+     - A third servo (scratch design) used PMOS stacks whose gates follow their own channel level into a Miller
+       integrator, a low-pass of the same kind and a follower on each injection gate. On a swept `vint` pin
+       it found its balance with `out` within 12 mV of `vref` at tt, ff_hot and ff_hot_low, but ngspice solved
+       few single operating points of it and none at ss_cold (C8 to C11).
+     - The design followed from these scratch measurements. The 90 um^2 injection gates leak 37 pA at 0.4 V
+       and 227 pA at 0.25 V at tt, and 200 to 885 pA at ff_hot, five to twenty times the plan's figure, so
+       no low-pass resistor can feed them. An NMOS of 1/4 um conducts 85 to 154 pA at tt and 1.5 to 2.8 nA at
+       ff_hot with its gate on its source, so a current-mode integrator of about 100 fA of output, which
+       f_low of 0.4 Hz on 40 pF needs, cannot be made of mirrors. A stack gate driven by an NMOS follower from
+       the stack's channel cancels the two thresholds: four 0.15/4 um PMOS at 2 nA gave 3.3e9 Ohm at ff_hot,
+       1.3e10 at tt and 2.9e10 at ss_cold. A follower whose drain sits near its gate leaks 1.3 to 1.7 pA at
+       ff_hot for 30 um^2, against -8 to -0.9 pA with the drain on `vdd`.
+     - The channel keeps the first cut's servo. The tracking gate and the followers with held drains are the
+       starting point of the next attempt. Open.
+   * - S14
+     - After power-up, with `settle` high for 20 ms, `out` falls to its lower rail within 0.5 ms and stays
+       0.32 V under `vref` to the end of the 30 ms record at tt, ff_hot and ff_hot_low (`startup`). At ss_cold
+       it settles in 16.7 ms and steps 16.7 mV at the release.
+     - With `out` near 0.1 V the settle level `vset`, about 0.28 V, lies above the input stack's channel, so
+       the stack is off and the settle-mode loop has no path to pull the integrator back.
+     - Open. A settle level that follows the lower of `out` and `vref`, or a stack gate that tracks its channel
+       (S13), would keep the path.
 
 5 Simulation
 ============
@@ -276,6 +299,28 @@ The channel-level notes that concern the benches are listed below.
        and the held state is as fragile as with the schematic (C4, C5).
      - The channel configuration simulates the schematic preamplifier again, and the drawn one is judged
        alone in its own configuration until the servo rework removes the bisection. Open.
+   * - C8
+     - A servo alone, with ideal sources on `out` and `vref`, found no operating point (scratch runs at tt).
+     - The kit's cap_cmim model puts 55 mOhm in series with its first terminal. On a node of 1e12 Ohm or
+       more the conductance ratio of about 1e13 is lost in the elimination.
+     - The second terminal goes on the high-impedance node: `C_int` and the replica capacitor of the servo.
+       The servo alone then solves.
+   * - C9
+     - The scratch servo alone solved at tt but not at ss_cold with ABSTOL of 1e-19.
+     - The current tolerance lies under what the solver resolves beside the milliampere branches.
+     - ABSTOL of 1e-16 solves it. At tt 1e-19, 1e-17 and 1e-16 gave the same node voltages to ten digits,
+       so the looser tolerance adds nothing there.
+   * - C10
+     - The power-up transient of `startup` stopped on a time step too small at `vref`, at 21 us at tt and
+       147 us at ff_hot.
+     - The channel's fast nodes switch while the supply ramps, with the default reltol and a 10 us step.
+     - reltol of 1e-4 in that bench and a largest step of 2 us. Every corner then runs, in 18 to 30 s.
+   * - C11
+     - In a control loop, an operating point that starts from the last solution failed at levels where a fresh
+       run of the same deck solved (scratch runs at tt and ff_hot).
+     - ngspice begins Newton, gmin and source stepping from the previous solution.
+     - `reset` before each trial gives a fresh start, but reads the circuit again, about 4 s a point. Not yet
+       used by the benches.
 
 6 Layout
 ========

@@ -96,7 +96,8 @@ test or run that covers it, and that run's figure once it exists.
      - Startup bench of at most 30 ms without a forced small step.
      - CPU time of `tone` and `startup` at one corner, and of the whole CI run.
      - `tone` 43.1 s of CPU at tt (`signoff sim`), and the whole CI run 728 s wall and 75 CPU minutes on 8
-       cores (`.ci/run` on a clean clone). `startup` not built.
+       cores (`.ci/run` on a clean clone). `startup`, 30 ms from power-up with a 2 us largest step, 30.0 s of
+       CPU at tt (its run folder's deck rerun by hand).
    * - R10
      - The servo OTA's noise at `vint` would add about 19 uV^2 in band.
      - serious
@@ -198,8 +199,10 @@ scratch runs named in the design notes.
      - serious
      - `R_z` and both `R_lp` switch to a precharge level with `R_p` in settle, and a lasting `under` raises
        `settle` as `ovl` does.
-     - `startup` (locked row), `release` and `range`
-     - not yet run. The three benches are not built.
+     - `startup` (locked row, with the release figures), `range`
+     - `startup` on the first cut's servo, schematic: 16.6 ms at ss_cold with a 16.7 mV step at the release.
+       At tt, ff_hot and ff_hot_low `out` stays about 0.32 V under `vref` to the end of the 30 ms record
+       (design notes, S14). The servo of this fix is not built and `range` is not built.
    * - F4
      - At ff_hot in the field-potential band a fixed degeneration lets gm_inj/gm1 rise 2.3 to 2.5 times, and
        f_low reaches 1.2 Hz.
@@ -254,8 +257,11 @@ channel.
        nodes. Released at tt, the free channel drifted +110 mV in 0.25 s and was still rising.
      - serious
      - Benches start from the normal-mode equilibrium, and every transient opens its pins before its record.
-     - `release` bench and the `equilibrium` make target
-     - not yet run. Neither is built, and the benches still start from the held settle state.
+     - release figures of `startup`, and the `equilibrium` make target
+     - `startup` at ss_cold, schematic: the output level steps 16.7 mV when settle falls and departs at most
+       29.5 mV from `vref` over the next 10 ms. No release figure at tt and ff_hot, where the channel does not
+       settle after power-up. The `equilibrium` target is not built, and the other benches still start from
+       the held settle state.
    * - L2
      - 89 % of the input noise power comes from the servo OTA's 0.09 um^2 input pair on its summing node.
      - serious

@@ -38,29 +38,31 @@ is 5 uVrms at every corner.
      - 265.6
      - 231.4
      - no figure
-     - no figure
+     - 133.1
    * - `preamp`
      - 14.0
      - 12.4
      - no figure
-     - no figure
+     - 16.6
    * - `bias`
      - 1.8
      - 2.5
      - no figure
-     - no figure
+     - 1.1
    * - `buffer`
      - 0.002
      - 0.001
      - no figure
-     - no figure
+     - 0.003
    * - Total, uVrms
      - 17.0
      - 15.9
      - no figure
-     - no figure
+     - 12.4
 
-At ff_hot and ff_hot_low ngspice found no operating point, so the bench gives no figure there.
+At ff_hot ngspice found no operating point, so the bench gives no figure there. The ff_hot_low column comes from
+the run after the servo's high-impedance nodes moved to the capacitors' second terminals (design notes, C8),
+which gave that corner its first state in this bench.
 
 3 Reading
 =========

@@ -341,3 +341,93 @@ def test_noise_summary_missing_or_garbled_fails(tmp_path):
     (tmp_path / "summary.txt").write_text("no noise here\n")
     with pytest.raises(measure.MeasureError, match="no device"):
         measure.read_noise_summary(tmp_path / "summary.txt")
+
+
+# ------------------------------------------------------------------------------
+# Start-up and release
+# ------------------------------------------------------------------------------
+
+def test_period_means_remove_the_tone():
+    time = numpy.linspace(0, 10e-3, 20001)
+    signal = 0.02 + 0.016 * numpy.sin(2 * math.pi * 1e3 * time)
+    centres, means = measure.period_means(time, signal, 1e-3, 0.5e-3)
+    assert numpy.allclose(means, 0.02, atol=2e-5)
+    assert centres[0] == pytest.approx(0.5e-3)
+
+
+def test_period_means_follow_a_ramp():
+    time = numpy.linspace(0, 4e-3, 8001)
+    _, means = measure.period_means(time, 10 * time, 1e-3, 1e-3)
+    assert means == pytest.approx([5e-3, 15e-3, 25e-3, 35e-3], rel=1e-3)
+
+
+def test_period_means_need_a_whole_period():
+    time = numpy.linspace(0, 0.5e-3, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.period_means(time, time, 1e-3, 1e-4)
+
+
+def test_settle_time_known():
+    time = numpy.linspace(0, 30e-3, 301)
+    deviation = 0.4 * numpy.exp(-time / 2e-3)
+    expected = 2e-3 * math.log(0.4 / 0.05)
+    assert measure.settle_time(time, deviation, 0.05) == pytest.approx(expected, abs=1e-4)
+
+
+def test_settle_time_counts_a_late_excursion_of_either_sign():
+    time = numpy.linspace(0, 30e-3, 301)
+    for sign in (1, -1):
+        deviation = numpy.zeros_like(time)
+        deviation[200] = sign * 0.06
+        assert measure.settle_time(time, deviation, 0.05) == pytest.approx(time[201])
+
+
+def test_settle_time_outside_at_the_end_fails():
+    time = numpy.linspace(0, 30e-3, 301)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, 0.2 - 0 * time, 0.05)
+
+
+def test_release_step_and_drift_signs():
+    time = numpy.linspace(0, 30e-3, 3001)
+    for sign in (1, -1):
+        deviation = numpy.where(time < 20e-3, 0.002, 0.002 + sign * (0.01 + 2.0 * (time - 20e-3)))
+        step, drift = measure.release_figures(time, deviation, 20e-3, 1e-3)
+        assert step == pytest.approx(sign * 0.013, abs=2e-4)
+        assert drift == pytest.approx(0.002 + sign * 0.03, abs=2e-4)
+
+
+def test_release_without_room_fails():
+    time = numpy.linspace(0, 20.5e-3, 2051)
+    with pytest.raises(measure.MeasureError):
+        measure.release_figures(time, 0 * time, 20e-3, 1e-3)
+
+
+def startup_table(path, out_level, release=20e-3, stop=30e-3):
+    time = numpy.linspace(0, stop, 6001)
+    settle = numpy.where(time < release, 1.2, 0.0)
+    vref = numpy.full_like(time, 0.45)
+    out = vref + out_level(time) + 0.016 * numpy.sin(2 * math.pi * 1e3 * time)
+    write_table(path / "startup.txt", ["time", "v(out)", "v(vref)", "v(settle)"], [time, out, vref, settle])
+    (path / "run.log").write_text("Doing analysis at TEMP = 27\n")
+
+
+def test_startup_bench_known(tmp_path):
+    startup_table(tmp_path, lambda time: 0.3 * numpy.exp(-time / 3e-3))
+    figures = measure.startup(tmp_path)
+    start = 3 * math.log(0.9 * (1 - math.exp(-1 / 3)) / 0.05)
+    assert figures["settle_ms"] == pytest.approx(start + 0.5, abs=0.15)
+    assert figures["release_ms"] == pytest.approx(20, abs=0.01)
+    assert abs(figures["step_mv"]) < 0.5
+
+
+def test_startup_bench_without_release_fails(tmp_path):
+    startup_table(tmp_path, lambda time: 0 * time, release=40e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.startup(tmp_path)
+
+
+def test_startup_bench_with_short_record_after_release_fails(tmp_path):
+    startup_table(tmp_path, lambda time: 0 * time, release=27e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.startup(tmp_path)

@@ -82,39 +82,46 @@ figures from what the decks write, and `tests/test_measure.py` holds its known-a
 ## 3 Results
 
 The figures below come from one `signoff run signoff/kedbandpreamp.toml` over the schematic netlists of the
-leaf cells. Each names its bench and corner. Every bench starts from the settle-mode state held through 1e22 H
-(section 5), not from the channel's normal-mode equilibrium. A dash marks a run that found no state.
+leaf cells. Each names its bench and corner. Every bench but `startup` starts from the settle-mode state held
+through 1e22 H (section 5), not from the channel's normal-mode equilibrium. `startup` ramps the supply from
+0 V, holds settle high for 20 ms and records to 30 ms, and judges the output's mean over each 1 kHz tone
+period. A dash marks a run that found no state, or, for `startup`, a channel that did not settle.
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_low | Bench |
 |---|---|---|---|---|---|---|
 | Tone gain at 1 kHz with supply square wave | 42 to 46 dB | 44.02 | 44.12 | 43.54 | 43.76 | `tone` |
-| Gain at 1 kHz, full band | 42 to 46 dB | 44.04 | 44.16 | - | - | `ac`, lfp 0 |
-| Lower corner, full band | at most 1 Hz | 0.0060 | 0.00027 | - | - | `ac`, lfp 0 |
-| Lower corner, field-potential band | at most 1 Hz | - | - | 0.29 | 0.13 | `ac`, lfp 1 |
-| Upper corner, full band | at least 7.3 kHz | 10.18 | 12.57 | - | - | `ac`, lfp 0 |
+| Gain at 1 kHz, full band | 42 to 46 dB | 44.04 | 44.16 | - | 43.75 | `ac`, lfp 0 |
+| Lower corner, full band | at most 1 Hz | 0.0060 | 0.00027 | - | 0.133 | `ac`, lfp 0 |
+| Lower corner, field-potential band | at most 1 Hz | - | - | 0.29 | 0.134 | `ac`, lfp 1 |
+| Upper corner, full band | at least 7.3 kHz | 10.18 | 12.57 | - | 7.67 | `ac`, lfp 0 |
 | Upper corner, field-potential band | 200 to 400 Hz | - | - | 367 | 283 | `ac`, lfp 1 |
-| Input noise, 10 Hz to 7.5 kHz | at most 5 uV | 17.0 | 15.9 | - | - | `noise` |
-| Supply rejection at 1 kHz | at least 50 dB | 57.95 | 58.42 | - | - | `psrr` |
+| Input noise, 10 Hz to 7.5 kHz | at most 5 uV | 17.0 | 15.9 | - | 12.4 | `noise` |
+| Supply rejection at 1 kHz | at least 50 dB | 57.95 | 58.42 | - | 56.47 | `psrr` |
 | Power, full band | at most 60 uW | 37.2 | | | | `power`, lfp 0 |
 | Power, field-potential band (stretch) | at most 15 uW | - | | | | `power`, lfp 1 |
-| Gain-loop margin, full band, settle low and high | at least 45 deg | 86.7, 78.8 | 85.8, 77.1 | - | 88.8, 80.4 | `lg_main`, lfp 0 |
+| Gain-loop margin, full band, settle low and high | at least 45 deg | 86.7, 78.6 | 85.8, 77.1 | - | - | `lg_main`, lfp 0 |
 | Gain-loop margin, field-potential band, settle low and high | at least 45 deg | - | - | 111.6, 110.3 | 107.4, 106.5 | `lg_main`, lfp 1 |
-| Servo-loop margin, full band, settle low and high | at least 45 deg | 92.7, 72.8 | 93.7, 71.3 | - | 90.3, 51.0 | `lg_servo`, lfp 0 |
+| Servo-loop margin, full band, settle low and high | at least 45 deg | 92.7, 72.7 | 93.6, 71.3 | - | - | `lg_servo`, lfp 0 |
 | Servo-loop margin, field-potential band, settle low and high | at least 45 deg | - | - | 93.9, 82.9 | 91.6, 83.8 | `lg_servo`, lfp 1 |
-| Buffer margin, full band | at least 45 deg | - | 86.0 | - | - | `lg_buffer`, lfp 0 |
-| Buffer margin, field-potential band | at least 45 deg | - | - | - | 69.0 | `lg_buffer`, lfp 1 |
+| Buffer margin, full band | at least 45 deg | 79.6 | 86.0 | 68.1 | - | `lg_buffer`, lfp 0 |
+| Buffer margin, field-potential band | at least 45 deg | - | - | 62.9 | 69.0 | `lg_buffer`, lfp 1 |
+| Power-up to `out` within 50 mV of `vref` | at most 50 ms | - | 16.6 | - | - | `startup` |
+| Output step when settle falls (project row) | within 25 mV | - | 16.7 | - | | `startup` |
+| Largest departure after settle falls (project row) | within 50 mV | - | 29.5 | - | | `startup` |
 
-The `offset` bench gives `out` less `vref` of -2.2 and -4.8 mV at tt and -1.3 and -5.0 mV at ss_cold for
-electrode offsets of +20 and -20 mV, and finds no state at ff_hot and ff_hot_low. Over 30 mismatch samples at
-tt one stops on a time step too small, and the other 29 give a sigma of 19.9 mV against a stretch limit of
-10 mV. `doc/noise.rst` splits the noise by block.
+The `offset` bench gives `out` less `vref` of -2.2 mV at tt and -1.3 mV at ss_cold for an electrode offset of
++20 mV. The -20 mV runs at those corners and every run at ff_hot and ff_hot_low end in a transient operating
+point after the hold. Over 30 mismatch samples at tt one stops on a time step too small and one ends at
++724 mV, and the other 28 give a sigma of 20.9 mV against a stretch limit of 10 mV. `doc/noise.rst` splits
+the noise by block.
 
 The drawn preamplifier alone (`signoff run signoff/preamp.toml`) has no DRC error, matches its schematic, and
 gives a transconductance from `in` to `vo1` of 136.5 uS at tt, 148.8 at ss_cold, 120.1 at ff_hot and 120.0 at
 ff_hot_low against at least 105 uS, all from its extracted netlist. Its area is 70,372 um^2.
 
 The longest single bench run is `tone` at tt, 43.1 s of CPU time (`signoff sim signoff/kedbandpreamp.toml
-tone --corner tt`); the four `lg_servo` runs at tt took 107.6 s together and `noise` at tt 38.7 s. `.ci/run` on
+tone --corner tt`); `startup` at tt took 30.0 s, the four `lg_servo` runs at tt 107.6 s together and `noise`
+at tt 38.7 s. `.ci/run` on
 a clean clone with an empty HOME took 728 s of wall time and 75 minutes of CPU time on 8 cores, nearly all of it
 the two `signoff run`s. Each CI run prints its own time on its closing line.
 
@@ -125,15 +132,15 @@ Three faults stand out.
 
 1. The first cut's servo is wrong for a DC-coupled channel. Its figures come from a state found with settle
    high and then held. Released at tt, the free channel drifted +110 mV in 0.25 s and was still rising, and
-   its 0.09 um^2 input pair gives over 90 % of the noise, 17.0 uV at tt against 5 uV. The servo of the revised
-   plan is not built yet: two drafts and one study reached no working state (`doc/design_notes.rst`, S8 to
-   S12).
-2. At ff_hot and ff_hot_low in full band, and at tt and ss_cold in the field-potential band, the benches find no
-   state (section 5), so those rows give no figure.
+   its 0.09 um^2 input pair gives over 90 % of the noise, 17.0 uV at tt against 5 uV. After power-up it
+   leaves `out` at its lower rail at tt, ff_hot and ff_hot_low (S14). The servo of the revised plan is not
+   built yet: two drafts and two studies reached no working state (`doc/design_notes.rst`, S8 to S13).
+2. At ff_hot in full band, and at tt and ss_cold in the field-potential band, the benches find no state
+   (section 5), so those rows give no figure.
 3. The binding rows still simulate the schematic preamplifier. With the extracted one, the whole run took more
    than 38 minutes.
 
-The startup, release, overload and range benches, the control logic, the Verilog-A model and two of the
+The overload and range benches, the control logic, the Verilog-A model and two of the
 planted faults are not built yet. `signoff/pending` lists each of these with its reason.
 
 ## 5 Simulation method
