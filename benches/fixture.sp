@@ -18,6 +18,13 @@
 .param supply_ac        = 0
 .param supply_start     = 1
 .param settle_stop      = 1
+.param settle_again     = 2
+.param settle_again_stop = 3
+.param lfp_toggle       = 0
+.param lfp_toggle_time  = 1
+.param overload_amplitude = 0
+.param overload_start   = 1
+.param overload_length  = 2m
 
 * ------------------------------------------------------------------------------
 * Supply shared with the multiplexer and ADC logic
@@ -36,7 +43,9 @@ rreference reference_source vref 10k noisy=0
 * Electrode
 * ------------------------------------------------------------------------------
 voffset  electrode_return vref             dc {electrode_offset}
-vtissue  tone             electrode_return dc 0 ac {input_ac} sin(0 {tone_amplitude} 1k)
+vtissue  tone             overload_return  dc 0 ac {input_ac} sin(0 {tone_amplitude} 1k)
+voverload overload_return electrode_return dc 0 pwl(0 0 {overload_start} 0 {overload_start + 1u} {overload_amplitude}
++ {overload_start + overload_length} {overload_amplitude} {overload_start + overload_length + 1u} 0)
 rspread  tone             electrode        200k  noisy=0
 rlayer   electrode        in               85meg noisy=0
 clayer   electrode        in               3100p
@@ -46,11 +55,15 @@ clayer   electrode        in               3100p
 * ------------------------------------------------------------------------------
 vpr_source     vpr_drive    0 dc {supply_start * vpr_level} pwl(0 {supply_start * vpr_level} 10u {vpr_level})
 rpr            vpr_drive    vpr    10k noisy=0
+* lfp_toggle of 1 flips the range at lfp_toggle_time in a transient.
 vlfp_source    lfp_drive    0 dc {lfp * vdd}
++ pwl(0 {lfp * vdd} {lfp_toggle_time} {lfp * vdd} {lfp_toggle_time + 1n} {abs(lfp - lfp_toggle) * vdd})
 rlfp           lfp_drive    lfp    1k  noisy=0
-* settle_stop sets when a transient lowers a settle raised by settle_start, with a 1 ns edge.
+* settle_stop sets when a transient lowers a settle raised by settle_start, and settle_again and
+* settle_again_stop raise it once more, as the control logic does around a range change. Edges are 1 ns.
 vsettle_source settle_drive 0 dc {max(settle, settle_start) * vdd}
-+ pwl(0 {max(settle, settle_start) * vdd} {settle_stop} {max(settle, settle_start) * vdd} {settle_stop + 1n} {settle * vdd})
++ pwl(0 {max(settle, settle_start) * vdd} {settle_stop} {max(settle, settle_start) * vdd} {settle_stop + 1n} {settle * vdd}
++ {settle_again} {settle * vdd} {settle_again + 1n} {vdd} {settle_again_stop} {vdd} {settle_again_stop + 1n} {settle * vdd})
 rsettle        settle_drive settle 1k  noisy=0
 iref_source    vdd          iref   dc {supply_start * 1u} pwl(0 {supply_start * 1u} 10u 1u)
 

@@ -392,11 +392,57 @@ def startup(folder):
             "step_mv": 1e3 * step, "drift_mv": 1e3 * drift}
 
 
+def edges(time, signal):
+    """Times at which a logic-level signal crosses half of its largest value, in order."""
+    high = signal > signal.max() / 2
+    return time[numpy.flatnonzero(high[1:] != high[:-1]) + 1]
+
+
+def recovery_time(time, deviation, start, limit):
+    """Time from start until the deviation stays within +/- limit to the end of the record."""
+    after = time >= start
+    if not after.any():
+        raise MeasureError(f"the record ends before {start:g} s")
+    return settle_time(time[after], deviation[after], limit) - start
+
+
+def slow_deviation(table):
+    period = 1.0 / TONE_HZ
+    centres, deviation = period_means(column(table, "time"), column(table, "v(out)") - column(table, "v(vref)"), period, period / 10)
+    return centres, deviation
+
+
+def overload(folder):
+    table = read_table(folder / "overload.txt")
+    time, drive = column(table, "time"), column(table, "overload")
+    active = numpy.abs(drive) > numpy.abs(drive).max() / 2
+    if not active.any() or active[-1]:
+        raise MeasureError("the overload does not end within the record")
+    start, end = time[numpy.flatnonzero(active)[0]], time[numpy.flatnonzero(active)[-1] + 1]
+    released = edges(time, column(table, "v(settle)"))
+    if released.size == 0 or released[-1] > start:
+        raise MeasureError("settle does not fall before the overload")
+    centres, deviation = slow_deviation(table)
+    before = deviation[(centres > released[-1]) & (centres < start - 0.5 / TONE_HZ)]
+    if before.size == 0 or numpy.abs(before).max() > WINDOW:
+        raise MeasureError("the output is not within its window between the release and the overload")
+    return {"recovery_ms": 1e3 * recovery_time(centres, deviation, end, WINDOW)}
+
+
+def range_change(folder):
+    table = read_table(folder / "range.txt")
+    changes = edges(column(table, "time"), column(table, "v(lfp)"))
+    if changes.size != 1:
+        raise MeasureError(f"the range changes {changes.size} times in the record, not once")
+    centres, deviation = slow_deviation(table)
+    return {"recovery_ms": 1e3 * recovery_time(centres, deviation, changes[0], WINDOW)}
+
+
 def offset(folder):
     return {}
 
 
-BENCHES = {"offset": offset, "startup": startup, "tone": tone, "ac": ac, "noise": noise, "psrr": psrr, "power": power, "loop": loop}
+BENCHES = {"offset": offset, "startup": startup, "overload": overload, "range": range_change, "tone": tone, "ac": ac, "noise": noise, "psrr": psrr, "power": power, "loop": loop}
 
 
 def main(arguments):

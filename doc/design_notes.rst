@@ -237,8 +237,15 @@ The notes of the servo and the overload comparator are listed below.
        it settles in 16.7 ms and steps 16.7 mV at the release.
      - With `out` near 0.1 V the settle level `vset`, about 0.28 V, lies above the input stack's channel, so
        the stack is off and the settle-mode loop has no path to pull the integrator back.
-     - Open. A settle level that follows the lower of `out` and `vref`, or a stack gate that tracks its channel
-       (S13), would keep the path.
+     - Open. With the stack gates on `vss` for the whole settle time, `out` swung between its rails within
+       5 ms, and with `vss` only while `under` is high the transient stopped on a time step too small at
+       4.2 ms (scratch runs at tt). A stack gate that tracks its channel (S13) would keep the path.
+   * - S15
+     - A -200 mV input overload of 2 ms at ss_cold leaves `out` 167 mV over `vref` 13 ms after it ends, while
+       a +200 mV one recovers in 0.5 ms (`overload`, ss_cold).
+     - Below the window `under` rises but does not hold the servo, so the integrator runs through the overload
+       and must then unwind at its normal-mode rate.
+     - Open. The control logic must raise `settle` when `under` lasts, as the plan asks.
 
 5 Simulation
 ============

@@ -83,13 +83,15 @@ test or run that covers it, and that run's figure once it exists.
      - Comparator `overload` that freezes the servo while `out` is above its window, and a settle pulse from
        `control` if the flag lasts.
      - `overload` bench at tt, ss_cold and ff_hot.
-     - bench not built
+     - `overload`, schematic: at ss_cold `out` is back within 50 mV 0.50 ms after a +200 mV overload. At tt
+       and ff_hot the channel is not within its window after power-up (design notes, S14), so no figure.
    * - R8
      - A range change with a strong-inversion injection tail shifts `out` by about 1.6 V.
      - serious
      - Injection pair scaled with the input pair, and settle raised around the change.
      - `range` bench at tt.
-     - bench not built
+     - `range`, schematic: no figure, since at tt the channel does not settle after power-up (design notes,
+       S14).
    * - R9
      - A 50 ms startup transient at a 1 us step takes about 10 minutes a corner.
      - serious
@@ -136,7 +138,9 @@ The second reading of the plan found three more cases. They are listed below wit
        `control` must feed that flag to its overload timer and keep `settle` high until `out` has stayed
        inside both limits for the settle count.
      - `overload` bench, both signs, and the logic bench of `control`
-     - `under` at -145 mV from `vref` at tt in a block run. Neither bench is built.
+     - `under` at -145 mV from `vref` at tt in a block run. `overload` at ss_cold, schematic: after -200 mV
+       for 2 ms `out` is still 167 mV over `vref` at the end of the record (design notes, S15). The logic
+       bench is not built.
    * - S2
      - At ff_hot the kT/C noise of the servo low-pass capacitor reaches the input through gm_inj/gm1 and can use
        up the noise limit alone.

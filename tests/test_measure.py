@@ -431,3 +431,89 @@ def test_startup_bench_with_short_record_after_release_fails(tmp_path):
     startup_table(tmp_path, lambda time: 0 * time, release=27e-3)
     with pytest.raises(measure.MeasureError):
         measure.startup(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Overload and range change
+# ------------------------------------------------------------------------------
+
+def test_edges_in_order():
+    time = numpy.linspace(0, 10, 11)
+    signal = numpy.array([0, 0, 1.2, 1.2, 0, 0, 0, 1.2, 1.2, 1.2, 0])
+    assert list(measure.edges(time, signal)) == [2, 4, 7, 10]
+
+
+def test_recovery_time_counts_from_its_start():
+    time = numpy.linspace(0, 40e-3, 401)
+    deviation = numpy.where(time < 27e-3, 0.0, 0.4 * numpy.exp(-(time - 27e-3) / 1e-3))
+    expected = 1e-3 * math.log(0.4 / 0.05)
+    assert measure.recovery_time(time, deviation, 27e-3, 0.05) == pytest.approx(expected, abs=1.5e-4)
+
+
+def test_recovery_time_after_the_record_fails():
+    time = numpy.linspace(0, 10e-3, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.recovery_time(time, 0 * time, 20e-3, 0.05)
+
+
+def overload_table(path, amplitude, out_level, release=20e-3):
+    time = numpy.linspace(0, 40e-3, 8001)
+    settle = numpy.where(time < release, 1.2, 0.0)
+    drive = numpy.where((time >= 25e-3) & (time < 27e-3), amplitude, 0.0)
+    vref = numpy.full_like(time, 0.45)
+    out = vref + out_level(time) + 0.016 * numpy.sin(2 * math.pi * 1e3 * time)
+    write_table(path / "overload.txt", ["time", "v(out)", "v(vref)", "v(settle)", "overload"], [time, out, vref, settle, drive])
+    (path / "run.log").write_text("Doing analysis at TEMP = 27\n")
+
+
+def test_overload_bench_both_signs(tmp_path):
+    for sign in (1, -1):
+        def level(time):
+            return numpy.where(time < 25e-3, 0.0, sign * 0.5 * numpy.exp(-numpy.clip(time - 27e-3, 0, None) / 2e-3))
+        overload_table(tmp_path, sign * 0.2, level)
+        recovery = measure.overload(tmp_path)["recovery_ms"]
+        start = 2 * math.log(0.5 * 2 * (1 - math.exp(-1 / 2)) / 0.05)
+        assert recovery == pytest.approx(start + 0.5, abs=0.2)
+
+
+def test_overload_bench_catches_a_slower_recovery(tmp_path):
+    overload_table(tmp_path, 0.2, lambda time: numpy.where(time < 25e-3, 0.0, 0.5 * numpy.exp(-numpy.clip(time - 27e-3, 0, None) / 1e-3)))
+    fast = measure.overload(tmp_path)["recovery_ms"]
+    overload_table(tmp_path, 0.2, lambda time: numpy.where(time < 25e-3, 0.0, 0.5 * numpy.exp(-numpy.clip(time - 27e-3, 0, None) / 2e-3)))
+    assert measure.overload(tmp_path)["recovery_ms"] > 1.8 * fast
+
+
+def test_overload_bench_on_an_unsettled_channel_fails(tmp_path):
+    overload_table(tmp_path, 0.2, lambda time: numpy.where(time < 27e-3, -0.3, 0.0))
+    with pytest.raises(measure.MeasureError):
+        measure.overload(tmp_path)
+
+
+def test_overload_bench_before_the_release_fails(tmp_path):
+    overload_table(tmp_path, 0.2, lambda time: 0 * time, release=30e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.overload(tmp_path)
+
+
+def range_table(path, changes, out_level):
+    time = numpy.linspace(0, 40e-3, 8001)
+    lfp = numpy.zeros_like(time)
+    for index, change in enumerate(changes):
+        lfp = numpy.where(time >= change, 1.2 * ((index + 1) % 2), lfp)
+    vref = numpy.full_like(time, 0.45)
+    out = vref + out_level(time) + 0.016 * numpy.sin(2 * math.pi * 1e3 * time)
+    write_table(path / "range.txt", ["time", "v(out)", "v(vref)", "v(lfp)"], [time, out, vref, lfp])
+    (path / "run.log").write_text("Doing analysis at TEMP = 27\n")
+
+
+def test_range_bench_known(tmp_path):
+    range_table(tmp_path, [25e-3], lambda time: numpy.where(time < 25e-3, 0.0, -0.2 * numpy.exp(-(time - 25e-3) / 2e-3)))
+    start = 2 * math.log(0.2 * 2 * (1 - math.exp(-1 / 2)) / 0.05)
+    assert measure.range_change(tmp_path)["recovery_ms"] == pytest.approx(start + 0.5, abs=0.2)
+
+
+def test_range_bench_needs_exactly_one_change(tmp_path):
+    for changes in ([], [25e-3, 30e-3]):
+        range_table(tmp_path, changes, lambda time: 0 * time)
+        with pytest.raises(measure.MeasureError):
+            measure.range_change(tmp_path)

@@ -82,10 +82,12 @@ figures from what the decks write, and `tests/test_measure.py` holds its known-a
 ## 3 Results
 
 The figures below come from one `signoff run signoff/kedbandpreamp.toml` over the schematic netlists of the
-leaf cells. Each names its bench and corner. Every bench but `startup` starts from the settle-mode state held
-through 1e22 H (section 5), not from the channel's normal-mode equilibrium. `startup` ramps the supply from
-0 V, holds settle high for 20 ms and records to 30 ms, and judges the output's mean over each 1 kHz tone
-period. A dash marks a run that found no state, or, for `startup`, a channel that did not settle.
+leaf cells. Each names its bench and corner. Every bench but `startup`, `overload` and `range` starts from the
+settle-mode state held through 1e22 H (section 5), not from the channel's normal-mode equilibrium. Those three
+ramp the supply from 0 V, hold settle high for 20 ms, and judge the output's mean over each 1 kHz tone period.
+`overload` drives 200 mV of either sign into the electrode for 2 ms at 25 ms, and `range` flips `lfp` at 25 ms
+with settle raised from 24 to 30 ms. A dash marks a run that found no state, or, for those three, a channel
+that did not settle.
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_low | Bench |
 |---|---|---|---|---|---|---|
@@ -108,6 +110,8 @@ period. A dash marks a run that found no state, or, for `startup`, a channel tha
 | Power-up to `out` within 50 mV of `vref` | at most 50 ms | - | 16.6 | - | - | `startup` |
 | Output step when settle falls (project row) | within 25 mV | - | 16.7 | - | | `startup` |
 | Largest departure after settle falls (project row) | within 50 mV | - | 29.5 | - | | `startup` |
+| Recovery after a 2 ms overload, +200 and -200 mV (project row) | at most 10 ms | - | 0.50, - | - | | `overload` |
+| Recovery after a range change (project row) | at most 10 ms | - | | | | `range` |
 
 The `offset` bench gives `out` less `vref` of -2.2 mV at tt and -1.3 mV at ss_cold for an electrode offset of
 +20 mV. The -20 mV runs at those corners and every run at ff_hot and ff_hot_low end in a transient operating
@@ -121,9 +125,9 @@ ff_hot_low against at least 105 uS, all from its extracted netlist. Its area is 
 
 The longest single bench run is `tone` at tt, 43.1 s of CPU time (`signoff sim signoff/kedbandpreamp.toml
 tone --corner tt`); `startup` at tt took 30.0 s, the four `lg_servo` runs at tt 107.6 s together and `noise`
-at tt 38.7 s. `.ci/run` on
-a clean clone with an empty HOME took 728 s of wall time and 75 minutes of CPU time on 8 cores, nearly all of it
-the two `signoff run`s. Each CI run prints its own time on its closing line.
+at tt 38.7 s. `.ci/run` on a clean clone
+with an empty HOME took 1037 s of wall time and 110 minutes of CPU time on 8 cores at the commit that added
+`startup`, before `overload` and `range` were added; nearly all of it is the two `signoff run`s. Each CI run prints its own time on its closing line.
 
 ## 4 Open items
 
@@ -140,7 +144,7 @@ Three faults stand out.
 3. The binding rows still simulate the schematic preamplifier. With the extracted one, the whole run took more
    than 38 minutes.
 
-The overload and range benches, the control logic, the Verilog-A model and two of the
+The control logic, the Verilog-A model and two of the
 planted faults are not built yet. `signoff/pending` lists each of these with its reason.
 
 ## 5 Simulation method
