@@ -42,10 +42,12 @@ rreference reference_source vref 10k noisy=0
 * ------------------------------------------------------------------------------
 * Electrode
 * ------------------------------------------------------------------------------
+* An overload adds to the electrode offset for overload_length from overload_start in a transient.
 voffset  electrode_return vref             dc {electrode_offset}
-vtissue  tone             overload_return  dc 0 ac {input_ac} sin(0 {tone_amplitude} 1k)
-voverload overload_return electrode_return dc 0 pwl(0 0 {overload_start} 0 {overload_start + 1u} {overload_amplitude}
-+ {overload_start + overload_length} {overload_amplitude} {overload_start + overload_length + 1u} 0)
++ pwl(0 {electrode_offset} {overload_start} {electrode_offset} {overload_start + 1u} {electrode_offset + overload_amplitude}
++ {overload_start + overload_length} {electrode_offset + overload_amplitude}
++ {overload_start + overload_length + 1u} {electrode_offset})
+vtissue  tone             electrode_return dc 0 ac {input_ac} sin(0 {tone_amplitude} 1k)
 rspread  tone             electrode        200k  noisy=0
 rlayer   electrode        in               85meg noisy=0
 clayer   electrode        in               3100p

@@ -415,6 +415,7 @@ def slow_deviation(table):
 def overload(folder):
     table = read_table(folder / "overload.txt")
     time, drive = column(table, "time"), column(table, "overload")
+    drive = drive - drive[0]
     active = numpy.abs(drive) > numpy.abs(drive).max() / 2
     if not active.any() or active[-1]:
         raise MeasureError("the overload does not end within the record")

@@ -21,9 +21,9 @@ xchannel vdd 0 in vref vpr iref lfp settle ovl under out channel
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(vref) v(settle) v(overload_return) v(electrode_return)
+save v(out) v(vref) v(settle) v(electrode_return)
 tran 5u 40m 0 2u
-let overload = v(overload_return) - v(electrode_return)
+let overload = v(electrode_return) - v(vref)
 wrdata overload.txt v(out) v(vref) v(settle) overload
 .endc
 .end

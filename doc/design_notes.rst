@@ -328,6 +328,12 @@ The channel-level notes that concern the benches are listed below.
      - ngspice begins Newton, gmin and source stepping from the previous solution.
      - `reset` before each trial gives a fresh start, but reads the circuit again, about 4 s a point. Not yet
        used by the benches.
+   * - C12
+     - With the overload applied through a new source in series with the tissue source, every bench at ff_hot_low
+       lost its state, tone included, and one offset run ran for 20 minutes (`.ci/run` on a clean clone).
+     - The extra node changed the order in which ngspice eliminates the circuit, and the held state at ff_hot_low
+       solves only on some orders (C4, C5).
+     - The overload rides on the electrode offset source as a piecewise-linear term, so no bench gains a node.
 
 6 Layout
 ========

@@ -97,8 +97,8 @@ test or run that covers it, and that run's figure once it exists.
      - serious
      - Startup bench of at most 30 ms without a forced small step.
      - CPU time of `tone` and `startup` at one corner, and of the whole CI run.
-     - `tone` 43.1 s of CPU at tt (`signoff sim`), and the whole CI run 728 s wall and 75 CPU minutes on 8
-       cores (`.ci/run` on a clean clone). `startup`, 30 ms from power-up with a 2 us largest step, 30.0 s of
+     - `tone` 43.1 s of CPU at tt (`signoff sim`), and the whole CI run 1037 s wall and 110 CPU minutes on 8
+       cores (`.ci/run` on a clean clone, before `overload` and `range` were added). `startup`, 30 ms from power-up with a 2 us largest step, 30.0 s of
        CPU at tt (its run folder's deck rerun by hand).
    * - R10
      - The servo OTA's noise at `vint` would add about 19 uV^2 in band.

@@ -125,9 +125,9 @@ ff_hot_low against at least 105 uS, all from its extracted netlist. Its area is 
 
 The longest single bench run is `tone` at tt, 43.1 s of CPU time (`signoff sim signoff/kedbandpreamp.toml
 tone --corner tt`); `startup` at tt took 30.0 s, the four `lg_servo` runs at tt 107.6 s together and `noise`
-at tt 38.7 s. `.ci/run` on a clean clone
-with an empty HOME took 1037 s of wall time and 110 minutes of CPU time on 8 cores at the commit that added
-`startup`, before `overload` and `range` were added; nearly all of it is the two `signoff run`s. Each CI run prints its own time on its closing line.
+at tt 38.7 s. `.ci/run` on a clean clone with an empty HOME took 1037 s of wall time and 110 minutes of CPU
+time on 8 cores at the commit that added `startup`, before `overload` and `range` were added. Nearly all of it
+is the two `signoff run`s. Each CI run prints its own time on its closing line.
 
 ## 4 Open items
 
