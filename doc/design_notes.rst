@@ -239,7 +239,10 @@ The notes of the servo and the overload comparator are listed below.
        the stack is off and the settle-mode loop has no path to pull the integrator back.
      - Open. With the stack gates on `vss` for the whole settle time, `out` swung between its rails within
        5 ms, and with `vss` only while `under` is high the transient stopped on a time step too small at
-       4.2 ms (scratch runs at tt). A stack gate that tracks its channel (S13) would keep the path.
+       4.2 ms (scratch runs at tt). With a lower settle level, from a replica diode of 0.3/8 um in place of
+       2 x 0.3/2 um, the channel reached its window by 5 ms at tt and 10 ms at ff_hot, but `out` stepped
+       about +47 mV when settle fell and drifted to +81 mV (tt) and +191 mV (ff_hot) by 30 ms, the drift of
+       the first cut's free servo (review L1). A stack gate that tracks its channel (S13) would keep the path.
    * - S15
      - A -200 mV input overload of 2 ms at ss_cold leaves `out` 167 mV over `vref` 13 ms after it ends, while
        a +200 mV one recovers in 0.5 ms (`overload`, ss_cold).
