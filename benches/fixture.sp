@@ -29,7 +29,7 @@
 * ------------------------------------------------------------------------------
 * Supply shared with the multiplexer and ADC logic
 * ------------------------------------------------------------------------------
-* supply_start below 1 ramps the supply, the reference and iref up from that fraction in 10 us.
+* supply_start below 1 ramps the supply, the reference, vpr and iref up from that fraction in 10 us.
 vsupply  supply_dc 0         dc {supply_start * vdd} ac {supply_ac} pwl(0 {supply_start * vdd} 10u {vdd})
 vsquare  vdd       supply_dc dc 0 pulse({-square_amplitude} {square_amplitude} 0 1n 1n {100u - 1n} 200u)
 

@@ -376,18 +376,23 @@ WINDOW = 0.05
 SETTLE_RECORD_AFTER = 5e-3
 
 
+def slow_deviation(table):
+    """Period means of out less vref, the output's slow level, every tenth of a tone period."""
+    period = 1.0 / TONE_HZ
+    return period_means(column(table, "time"), column(table, "v(out)") - column(table, "v(vref)"), period, period / 10)
+
+
 def startup(folder):
     table = read_table(folder / "startup.txt")
-    time, settle = column(table, "time"), column(table, "v(settle)")
-    high = settle > settle.max() / 2
-    if not high.any() or high[-1]:
-        raise MeasureError("settle does not fall within the record")
-    release = time[numpy.flatnonzero(high)[-1] + 1]
+    time = column(table, "time")
+    falls = edges(time, column(table, "v(settle)"))
+    if falls.size != 1:
+        raise MeasureError(f"settle changes {falls.size} times in the record, not once")
+    release = falls[0]
     if time[-1] - release < SETTLE_RECORD_AFTER:
         raise MeasureError(f"the record ends {1e3 * (time[-1] - release):.1f} ms after the release, under {1e3 * SETTLE_RECORD_AFTER:g} ms")
-    period = 1.0 / TONE_HZ
-    centres, deviation = period_means(time, column(table, "v(out)") - column(table, "v(vref)"), period, period / 10)
-    step, drift = release_figures(centres, deviation, release, period)
+    centres, deviation = slow_deviation(table)
+    step, drift = release_figures(centres, deviation, release, 1.0 / TONE_HZ)
     return {"settle_ms": 1e3 * settle_time(centres, deviation, WINDOW), "release_ms": 1e3 * release,
             "step_mv": 1e3 * step, "drift_mv": 1e3 * drift}
 
@@ -404,12 +409,6 @@ def recovery_time(time, deviation, start, limit):
     if not after.any():
         raise MeasureError(f"the record ends before {start:g} s")
     return settle_time(time[after], deviation[after], limit) - start
-
-
-def slow_deviation(table):
-    period = 1.0 / TONE_HZ
-    centres, deviation = period_means(column(table, "time"), column(table, "v(out)") - column(table, "v(vref)"), period, period / 10)
-    return centres, deviation
 
 
 def overload(folder):
@@ -443,7 +442,8 @@ def offset(folder):
     return {}
 
 
-BENCHES = {"offset": offset, "startup": startup, "overload": overload, "range": range_change, "tone": tone, "ac": ac, "noise": noise, "psrr": psrr, "power": power, "loop": loop}
+BENCHES = {"offset": offset, "startup": startup, "overload": overload, "range": range_change,
+           "tone": tone, "ac": ac, "noise": noise, "psrr": psrr, "power": power, "loop": loop}
 
 
 def main(arguments):

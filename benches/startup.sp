@@ -13,7 +13,7 @@
 xchannel vdd 0 in vref vpr iref lfp settle ovl under out channel
 
 * No operating point is solved: at zero time every source is at 0 V, and the
-* supply, reference and iref ramp up in 10 us with settle driven high, as the
+* supply, reference, vpr and iref ramp up in 10 us with settle driven high, as the
 * control logic holds it for the power-on count.
 .control
 set num_threads=1
