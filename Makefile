@@ -10,7 +10,7 @@ XSCHEMRC   := $(KIT)/libs.tech/xschem/xschemrc
 PYTHON     ?= python3
 MAIN_BENCH := tone ac noise
 
-.PHONY: all netlists typical test unit signoff layout layout_plot crossings clean
+.PHONY: all netlists typical test unit signoff layout layout_plot crossings logic_rtl model_records clean
 
 # ------------------------------------------------------------------------------
 # Main job: netlists and the typical tone, ac and noise benches
@@ -86,6 +86,23 @@ crossings: netlists
 	    signoff sim sweeps/sweeps.toml $$bench --corner $$corner --out build/signoff/crossing.$$corner.$$bench \
 	        | grep -v '^Not a sign-off'; \
 	done; done
+
+# ------------------------------------------------------------------------------
+# Control logic's own sequence bench in Icarus, outside CI
+# ------------------------------------------------------------------------------
+
+logic_rtl: rtl/control.sv benches/logic/control_tb.sv
+	@mkdir -p build
+	iverilog -g2012 -Wall -o build/control_tb.vvp rtl/control.sv benches/logic/control_tb.sv
+	vvp -n build/control_tb.vvp
+
+# ------------------------------------------------------------------------------
+# Long records on the channel model, outside CI
+# ------------------------------------------------------------------------------
+
+# MODEL_PARAMETERS may name a card that the model bench wrote for one corner.
+model_records:
+	python3 benches/model/records.py $(if $(MODEL_PARAMETERS),--parameters $(MODEL_PARAMETERS)) --out build/records
 
 clean:
 	rm -rf build

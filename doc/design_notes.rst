@@ -249,6 +249,48 @@ The notes of the servo and the overload comparator are listed below.
      - Below the window `under` rises but does not hold the servo, so the integrator runs through the overload
        and must then unwind at its normal-mode rate.
      - Open. The control logic must raise `settle` when `under` lasts, as the plan asks.
+   * - S16
+     - A fourth servo (scratch design) reached its settle-mode balance after power-up at tt, with `out` within
+       25 mV of `vref`, but not at the other corners, and its normal-mode state was not solved (scratch runs).
+       It used a difference amplifier whose outputs are centred on `vref` by rhigh loads, an `R_p` stack of four
+       0.15/200 um PMOS whose gates follow the drive node by `vpr` less `vref`, `C_int` of 80 pF, a PMOS
+       follower on `vint`, a low-pass whose two 0.15/60 um PMOS take their gates from a replica diode on the
+       follower's output, an NMOS follower on each injection gate with its drain held, and a pair of switches
+       that ties `vint` to the drive node while `settle` is high.
+     - These scratch measurements bind the next attempt. A stack of four 0.15 um wide devices whose gates lie
+       above its channel returns gate current out of each end, 1.6, 0.22 and 24 fA at 20 mV and 4.0, 0.60 and
+       55 fA at 50 mV (tt, ss_cold, ff_hot), linear in the offset. A minimum NMOS follower with its drain near
+       its gate draws 1.1, 0.4 and 3.4 fA out of `vint`, and with its drain 0.3 V above the gate it pushes
+       1.4, 0.03 and 13.7 fA in. A minimum PMOS follower pushes 14, 5.5 and 29 fA in. With a tracking gate the
+       net current at `vint` must flow in, or the stack saturates and `vint` collapses (pinned runs at tt, `out`
+       79 mV under `vref`). Every pinned operating point with `out` inside its window fell back to the transient
+       operating point while the injection gates sat near 0.65 V, because the injection tail then leaves
+       saturation, and solved once the chain was recentred near 0.45 V. In settle the chain's swing (the signal
+       gate 0.14 V under its reference) was too small at ss_cold, and the settle loop oscillated by 150 mV at
+       ff_hot and ff_hot_low with a difference-amplifier gain of about 20.
+     - Open. The next attempt keeps the tracking gate, the PMOS follower and the recentred chain, lowers the
+       settle-mode gain and widens the chain's swing. The channel keeps the first cut's servo.
+   * - S17
+     - After `settle` falls, `out` rises by 100 to 170 mV within 20 ms at tt while `vint` holds still
+       (scratch startup run with the fourth servo). In the same run `in` rises by 1.0 mV from 5 to 39 ms.
+     - The input pair's gate current, 123 pA at tt, 56 pA at ss_cold, 307 pA at ff_hot and 300 pA at
+       ff_hot_low (preamp operating point with the input on `vref`), flows into `in` from power-up and
+       charges the electrode's 3100 pF through its 85 MOhm with a 0.26 s time constant. Through 85 MOhm these
+       currents move the input by 10.5 mV (tt) to 26 mV (ff_hot), 1.7 to 4.2 V at `out`, which a servo corner
+       under 1 Hz cannot follow over a 0.26 s time constant. The same current at ss_cold predicts about 27 mV
+       over the first cut's 10 ms release record, near its measured 29.5 mV.
+     - Open. The startup and release rows need either a settle time of about a second, a servo that tracks
+       the electrode during the first second, or an input gate current ten times smaller.
+   * - S18
+     - The `model` bench finds no balance of the preamp block in the field-potential band at tt and ss_cold,
+       and at ff_hot_low the fitted settle loop of that band crosses over at 2.1 Hz, against about 47 Hz in
+       full band. Around the model with those parameters, 10 of the logic bench's 30 checks fail.
+     - At a sixteenth of its bias the preamp's start-up circuit does not release: its `startup` node sits
+       near 0.52 V, `cascode_p` is pulled to 36 mV and both folding nodes stay under 0.15 V (block run at
+       tt, the current into `vo1` stays negative over 0.2 V either side of the input). This is also the
+       likely cause of the benches' missing states in that band at tt and ss_cold.
+     - Open. A weaker M38 or a stronger M39 is the likely fix. The preamp is drawn, so the change must go
+       through its layout as well.
 
 5 Simulation
 ============

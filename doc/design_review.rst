@@ -189,7 +189,8 @@ scratch runs named in the design notes.
      - `ac` f_low and `offset` at +20 and -20 mV, tt, ss_cold and ff_hot, both ranges
      - not yet run on the revised servo. Scratch runs (design notes S10 and S11) show that neither state
        serves as sized: the first passes 0.04 to 0.07 of the drive to `vint`, the second needs devices about
-       0.65 mm long at ff_hot.
+       0.65 mm long at ff_hot. A fourth scratch design with gates that follow the drive node (design
+       note S16) works only where the net current at `vint` flows in, 5.5 to 29 fA from a PMOS follower.
    * - F2
      - A fixed-gate `R_lp` spreads like `R_p`. At ff_hot_low its corner reaches 9 to 29 Hz, and at ss_cold the
        injection gates' leakage drops volts across it.
@@ -231,7 +232,8 @@ scratch runs named in the design notes.
      - A pin of 1e12 Ohm or more, ABSTOL 1e-19, GMIN 1e-18 or shown harmless, and a scale of at most 100.
      - The `equilibrium` make target against the benches' offsets
      - not yet run. A scratch bisection through 1e12 Ohm at tt closed to 0.2 fA, but on ngspice's transient
-       fallback, so that figure means nothing (design note S9).
+       fallback, so that figure means nothing (design note S9). Pinned points of the fourth scratch servo
+       solved without the fallback once its injection gates sat near 0.45 V (design note S16).
    * - F7
      - The cap_cmim items add to 107 pF and 0.071 mm^2, not 80 pF.
      - minor
@@ -265,7 +267,8 @@ channel.
      - `startup` at ss_cold, schematic: the output level steps 16.7 mV when settle falls and departs at most
        29.5 mV from `vref` over the next 10 ms. No release figure at tt and ff_hot, where the channel does not
        settle after power-up. The `equilibrium` target is not built, and the other benches still start from
-       the held settle state.
+       the held settle state. The input pair's gate current, 56 to 307 pA over the corners, charges the
+       electrode for 0.26 s after power-up and sets a release drift of its own (design note S17).
    * - L2
      - 89 % of the input noise power comes from the servo OTA's 0.09 um^2 input pair on its summing node.
      - serious

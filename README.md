@@ -58,7 +58,8 @@ The channel's pins are listed below.
 ## 2 Tools and commands
 
 The project needs `signoff`, the sign-off command installed on these machines, together with ngspice, xschem,
-Magic, KLayout and the IHP SG13G2 kit under `PDK_ROOT`. Only a `signoff run` that ends in SIGNOFF PASS is signed off. Until
+Magic, KLayout, Icarus Verilog, OpenVAF, Yosys, OpenROAD with the stock flow under `FLOW_HOME`, and the IHP
+SG13G2 kit under `PDK_ROOT`. Only a `signoff run` that ends in SIGNOFF PASS is signed off. Until
 then the run ends in SIGNOFF OPEN, and every open item stands in `signoff/pending`.
 
 Two commands do all the set-up and work on a fresh machine.
@@ -132,16 +133,20 @@ is the two `signoff run`s. Each CI run prints its own time on its closing line.
 ## 4 Open items
 
 The channel meets its tone row at every corner and its power row, and every loop margin that has a figure.
-Three faults stand out.
+Four faults stand out.
 
 1. The first cut's servo is wrong for a DC-coupled channel. Its figures come from a state found with settle
    high and then held. Released at tt, the free channel drifted +110 mV in 0.25 s and was still rising, and
    its 0.09 um^2 input pair gives over 90 % of the noise, 17.0 uV at tt against 5 uV. After power-up it
    leaves `out` at its lower rail at tt, ff_hot and ff_hot_low (S14). The servo of the revised plan is not
-   built yet: two drafts and two studies reached no working state (`doc/design_notes.rst`, S8 to S13).
-2. At ff_hot in full band, and at tt and ss_cold in the field-potential band, the benches find no state
+   built yet: three drafts and two studies reached no working state at every corner (`doc/design_notes.rst`,
+   S8 to S13 and S16).
+2. The input pair's gate current, 56 to 307 pA over the corners, charges the electrode's 3100 pF through its
+   85 MOhm for 0.26 s after power-up, which moves `out` by volts unless the servo follows it. This binds the
+   startup and release rows whatever the servo (S17).
+3. At ff_hot in full band, and at tt and ss_cold in the field-potential band, the benches find no state
    (section 5), so those rows give no figure.
-3. The binding rows still simulate the schematic preamplifier. With the extracted one, the whole run took more
+4. The binding rows still simulate the schematic preamplifier. With the extracted one, the whole run took more
    than 38 minutes.
 
 The control logic, the Verilog-A model and two of the
