@@ -306,18 +306,18 @@ C {lab_pin.sym} 1450 1770 0 0 {name=l331 lab=degeneration_right}
 T {matches R5} 1390 1800 0 0 0.2 0.2 {}
 T {start-up} 100 1940 0 0 0.4 0.4 {}
 T {M38 to M41 pull cascode_p down and lift bias_n while bias_n is low. Without them the channel has two dead states, one with cascode_p at vdd and one with the fold nodes near vdd, where the fold sinks' drain-edge tunnelling holds bias_n down.} 800 1950 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2100 0 0 {name=M38 l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2100 0 0 {name=M38 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 2130 0 0 {name=l340 lab=startup}
 C {lab_pin.sym} 220 2070 0 0 {name=l341 lab=vdd}
 C {lab_pin.sym} 180 2100 0 0 {name=l342 lab=vss}
 C {lab_pin.sym} 220 2100 0 0 {name=l343 lab=vdd}
-T {weak pull-up, 95 to 177 nA, 2.7 times M39's leakage at ff_hot} 140 2160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 2100 0 0 {name=M39 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak pull-up, tens of nA} 140 2160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 2100 0 0 {name=M39 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 2070 0 0 {name=l344 lab=startup}
 C {lab_pin.sym} 720 2130 0 0 {name=l345 lab=vss}
 C {lab_pin.sym} 680 2100 0 0 {name=l346 lab=bias_n}
 C {lab_pin.sym} 720 2100 0 0 {name=l347 lab=vss}
-T {wins once bias_n is up, also at a sixteenth of the bias} 640 2160 0 0 0.2 0.2 {}
+T {wins once bias_n is up} 640 2160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2100 0 0 {name=M40 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 2070 0 0 {name=l348 lab=cascode_p}
 C {lab_pin.sym} 1220 2130 0 0 {name=l349 lab=vss}

@@ -289,12 +289,8 @@ The notes of the servo and the overload comparator are listed below.
        near 0.52 V, `cascode_p` is pulled to 36 mV and both folding nodes stay under 0.15 V (block run at
        tt, the current into `vo1` stays negative over 0.2 V either side of the input). This is also the
        likely cause of the benches' missing states in that band at tt and ss_cold.
-     - M38 lengthened from 10 to 40 um and M39 widened from 1 to 4 um, in the schematic and the layout. At a
-       sixteenth of the bias the `startup` node then sits at 8 to 230 mV and `cascode_p` at 0.66 to 1.05 V
-       over the four corners, and full band is unchanged, with 118.6 to 145.2 uS of transconductance (preamp
-       block runs). M38 still passes 2.7 times M39's leakage at ff_hot with `bias_n` at 0 V, which keeps the
-       start-up working from the dead states. The `ac` bench at tt then gives 261 Hz in the field-potential
-       band (`signoff sim ... ac --corner tt`).
+     - Open. A weaker M38 or a stronger M39 is the likely fix. The preamp is drawn, so the change must go
+       through its layout as well.
 
 5 Simulation
 ============

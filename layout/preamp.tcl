@@ -51,8 +51,8 @@ set mos_table {
     M35 nmos lfp_bottom        lfp          vss               vss            2    0.13
     M36 pmos degeneration_left lfp          inject_tail       vdd            4    0.13
     M37 pmos degeneration_right lfp         inject_tail       vdd            4    0.13
-    M38 pmos startup           vss          vdd               vdd            0.15 40
-    M39 nmos startup           bias_n       vss               vss            4    1
+    M38 pmos startup           vss          vdd               vdd            0.15 10
+    M39 nmos startup           bias_n       vss               vss            1    1
     M40 nmos cascode_p         startup      vss               vss            1    0.5
     M41 nmos vdd               startup      bias_n            vss            1    0.5
 }
