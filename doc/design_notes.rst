@@ -289,8 +289,12 @@ The notes of the servo and the overload comparator are listed below.
        near 0.52 V, `cascode_p` is pulled to 36 mV and both folding nodes stay under 0.15 V (block run at
        tt, the current into `vo1` stays negative over 0.2 V either side of the input). This is also the
        likely cause of the benches' missing states in that band at tt and ss_cold.
-     - Open. A weaker M38 or a stronger M39 is the likely fix. The preamp is drawn, so the change must go
-       through its layout as well.
+     - Open. With M38 lengthened from 10 to 40 um and M39 widened from 1 to 4 um, in the schematic and the
+       layout, the `startup` node sat at 8 to 230 mV at a sixteenth of the bias over the four corners, full
+       band was unchanged (preamp block runs), the drawn preamp passed its own sign-off, and the `ac` bench gave
+       261 Hz in the field-potential band at tt and the `power` bench 6.9 uW there. In the same whole run the
+       `tone` bench lost its held state at ff_hot_low, a row met before, so the change was taken back and
+       waits for the free-channel benches (`.ci/run` on a clean clone).
 
 5 Simulation
 ============

@@ -76,6 +76,13 @@ project's copy of the locked limits. `signoff/kedbandpreamp.toml` judges the who
 `doc/preamp_layout.png`. `make crossings` runs the block benches at the crossings of supply, temperature and
 process outside CI, through `sweeps/sweeps.toml`; its results are in section 7 of `doc/design_notes.rst`.
 
+The control logic is `rtl/control.sv`, a 100 kHz synchronous design with a range synchroniser, a settle
+sequencer and an overload timer that takes both `ovl` and `under`. The `logic` bench runs its reset test in
+Icarus and then drives the channel model through ngspice's `d_cosim`, and `flow/run_flow.sh` takes it through
+the stock OpenROAD flow at the slow and fast corners with a 5 % derate. `make logic_rtl` runs its own sequence
+bench in Icarus. The Verilog-A model is `models/channel_model.va`. The `model` bench fits it at each corner from
+runs of the leaf cells, and `make model_records` runs the long records on it outside CI.
+
 The benches are plain ngspice decks in `benches/`. `benches/fixture.sp` holds the electrode, the supply with its
 square wave, the reference driver of 10 kOhm, the control drivers and the load. `benches/measure.py` takes the
 figures from what the decks write, and `tests/test_measure.py` holds its known-answer tests.
@@ -133,7 +140,7 @@ is the two `signoff run`s. Each CI run prints its own time on its closing line.
 ## 4 Open items
 
 The channel meets its tone row at every corner and its power row, and every loop margin that has a figure.
-Four faults stand out.
+Five faults stand out.
 
 1. The first cut's servo is wrong for a DC-coupled channel. Its figures come from a state found with settle
    high and then held. Released at tt, the free channel drifted +110 mV in 0.25 s and was still rising, and
@@ -149,8 +156,12 @@ Four faults stand out.
 4. The binding rows still simulate the schematic preamplifier. With the extracted one, the whole run took more
    than 38 minutes.
 
-The control logic, the Verilog-A model and two of the
-planted faults are not built yet. `signoff/pending` lists each of these with its reason.
+5. In the field-potential band the preamplifier's start-up circuit does not release at tt and ss_cold (S18),
+   so the model bench finds no balance there, and around the model's ff_hot_low fit the logic bench misses
+   10 of its 30 checks, because the output is still off its window where they read it (S17, S18).
+
+The planted circuit fault that moves a figure of the model is not built yet. `signoff/pending` lists each
+open item with its reason.
 
 ## 5 Simulation method
 
