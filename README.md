@@ -127,14 +127,22 @@ point after the hold. Over 30 mismatch samples at tt one stops on a time step to
 +724 mV, and the other 28 give a sigma of 20.9 mV against a stretch limit of 10 mV. `doc/noise.rst` splits
 the noise by block.
 
+The same run gives the control logic's rows. Its reset test leaves no unknown output, and the stock flow
+routes it with no violation, 7998.9 ns of setup slack at the slow corner and 0.124 ns of hold slack at the fast
+one, both with a 5 % derate (`logic`, `flow`, RTL and its routed netlist). Around the model, with its default
+parameters from the ff_hot_low fit, the logic bench makes 30 checks and 10 of them fail (section 4). The
+model's 1 kHz gain is within 0.037 dB of the transistor channel's at ff_hot_low (`model`, model against
+schematic). At tt and ss_cold its preamp block finds no balance in the field-potential band, and at ff_hot the
+channel deck finds no held state, so those three runs give no figure.
+
 The drawn preamplifier alone (`signoff run signoff/preamp.toml`) has no DRC error, matches its schematic, and
 gives a transconductance from `in` to `vo1` of 136.5 uS at tt, 148.8 at ss_cold, 120.1 at ff_hot and 120.0 at
 ff_hot_low against at least 105 uS, all from its extracted netlist. Its area is 70,372 um^2.
 
 The longest single bench run is `tone` at tt, 43.1 s of CPU time (`signoff sim signoff/kedbandpreamp.toml
 tone --corner tt`); `startup` at tt took 30.0 s, the four `lg_servo` runs at tt 107.6 s together and `noise`
-at tt 38.7 s. `.ci/run` on a clean clone with an empty HOME took 1037 s of wall time and 110 minutes of CPU
-time on 8 cores at the commit that added `startup`, before `overload` and `range` were added. Nearly all of it
+at tt 38.7 s. `.ci/run` on a clean clone with an empty HOME took 1017 s of wall time and 121 minutes of CPU
+time on 8 cores at the commit that added the control logic, its flow and the model. Nearly all of it
 is the two `signoff run`s. Each CI run prints its own time on its closing line.
 
 ## 4 Open items
