@@ -7,6 +7,9 @@ import re
 
 import numpy
 
+# The measurement helpers of the benches; callers put benches/ on the path.
+import measure
+
 
 class FitError(Exception):
     """A parameter that cannot be taken from the block results it was given."""
@@ -108,16 +111,16 @@ def servo_response(frequency, response, tolerance_deg=5.0):
 def upper_edge(frequency, response, reference):
     """Frequency above reference where the magnitude falls 3 dB under its value at reference."""
     frequency, response = _sweep(frequency, response)
-    if not frequency[0] <= reference <= frequency[-1]:
-        raise FitError(f"{reference:g} Hz lies outside the sweep")
+    try:
+        target = measure.value_at(frequency, response, reference) - 3.0103
+    except measure.MeasureError as error:
+        raise FitError(str(error)) from None
     level = 20 * numpy.log10(numpy.abs(response))
-    target = numpy.interp(math.log10(reference), numpy.log10(frequency), level) - 3.0103
-    for index in numpy.flatnonzero(frequency >= reference)[:-1]:
-        low, high = level[index], level[index + 1]
-        if low >= target > high:
-            share = (target - low) / (high - low)
-            return float(10 ** (math.log10(frequency[index]) + share * math.log10(frequency[index + 1] / frequency[index])))
-    raise FitError(f"the magnitude does not fall 3 dB above {reference:g} Hz in the sweep")
+    start = int(numpy.searchsorted(frequency, reference))
+    edge = measure._crossing(frequency, level, target, range(max(start - 1, 0), len(level) - 1))
+    if edge is None:
+        raise FitError(f"the magnitude does not fall 3 dB above {reference:g} Hz in the sweep")
+    return float(edge)
 
 
 # ------------------------------------------------------------------------------
