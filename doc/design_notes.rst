@@ -486,3 +486,56 @@ Every figure that exists meets its row but one: f_low in full band reaches 1.04 
 slow passives, against at most 1 Hz. There the servo's pseudo-resistors are at their lowest and the slow
 cap_cmim lowers `C_int`, and the sign-off corner ff_hot, with fast passives, gives no state in full band. The
 servo rework must size f_low at this crossing. The runs with no state fail as the sign-off corners do.
+
+8 Control logic and model
+=========================
+
+The notes of the control logic, its flow and the channel model are listed below. Each comes from the runs of
+the `logic`, `flow` and `model` benches while they were built (`signoff sim`, one bench at a time).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - No.
+     - Failure
+     - Cause
+     - Fix
+   * - K1
+     - OpenROAD stopped on signal 11 while the flow script read its slack and violation counts.
+     - The fanout checker is not set up in a fresh session, and `max_fanout_violation_count` reads it.
+     - The readout reports the slew, capacitance and fanout violators first.
+   * - K2
+     - A gate-level reset test would not run in Icarus.
+     - Icarus rejects the kit's cell models (an `ifnone` with an edge-sensitive path), and without their
+       specify blocks the `delayed_*` nets stay undriven, so every flip-flop reads X.
+     - Open. The reset test runs on the RTL only.
+   * - K3
+     - Stray lines of a command bench's output were taken as figures.
+     - `signoff` reads every `NAME=VALUE` line that a command prints.
+     - The scripts send all but their figure lines to logs.
+   * - K4
+     - The model's noise fit gave a negative white term.
+     - The servo's noise falls faster than 1/f near the top of the band.
+     - The white term comes from the floor and the flicker term from the power over 10 Hz to 7.5 kHz, so the
+       model's `.noise` gives the blocks' figure.
+   * - K5
+     - The model's operating point latched with `ovl` high.
+     - A hold froze the servo's state at whatever level the solver reached.
+     - A hold slows the servo and leaves its DC balance where it is.
+   * - K6
+     - A gain error of 0.12 to 0.21 dB at ff_hot_low.
+     - The input gate current drops across the electrode, changes sign with range, and the divider's current
+       moves `vref` through the 10 kOhm reference driver.
+     - The electrode is in the preamp block, and the model carries the input bias of each range, the divider
+       resistance and the reference gain. The error is 0.037 dB.
+   * - K7
+     - The model's f_low came out 10 times low.
+     - The servo's small-signal behaviour depends on millivolts across its stacks.
+     - The servo block takes `out`, `vref` and its state levels from the channel deck.
+   * - K8
+     - With any supply dependence in the model's input current, the model's AC gain fell to about -3 dB
+       (OpenVAF with ngspice).
+     - Not found.
+     - The input bias current is constant, so the model does not show the gate current switching on at
+       power-up. Open.
