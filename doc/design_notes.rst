@@ -521,7 +521,7 @@ the `logic`, `flow` and `model` benches while they were built (`signoff sim`, on
        model's `.noise` gives the blocks' figure.
    * - K5
      - The model's operating point latched with `ovl` high.
-     - A hold froze the servo's state at whatever level the solver reached.
+     - The hold stopped the servo outright, so its state had no DC level of its own in the operating point.
      - A hold slows the servo and leaves its DC balance where it is.
    * - K6
      - A gain error of 0.12 to 0.21 dB at ff_hot_low.
