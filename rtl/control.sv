@@ -6,11 +6,16 @@
 
 // Counts are in cycles of the 100 kHz system clock. Both outputs come straight
 // from flip-flops, because they drive analog switches and must never glitch.
+// The power-on and range counts cover five electrode time constants (85 MOhm
+// with 3100 pF, 0.264 s), over which the input pair's gate current recharges
+// the electrode after power-up and after a range moves the pair's bias. An
+// overload leaves that bias and the electrode's charge as they were, so its
+// settle count stays short and the channel records again within milliseconds.
 module control #(
-    parameter int POWER_ON_COUNT = 2000,  // 20 ms
-    parameter int RANGE_COUNT    = 500,   // 5 ms
-    parameter int OVERLOAD_COUNT = 100,   // 1 ms
-    parameter int SETTLE_COUNT   = 500    // 5 ms
+    parameter int POWER_ON_COUNT = 132000,  // 1.32 s
+    parameter int RANGE_COUNT    = 132000,  // 1.32 s
+    parameter int OVERLOAD_COUNT = 100,     // 1 ms
+    parameter int SETTLE_COUNT   = 500      // 5 ms
 ) (
     input  logic clock,
     input  logic reset_n,
@@ -21,8 +26,13 @@ module control #(
     output logic settle
 );
 
-    // The sum bounds every count.
-    localparam int WIDTH = $clog2(POWER_ON_COUNT + RANGE_COUNT + OVERLOAD_COUNT + SETTLE_COUNT);
+    function automatic int larger(input int first, input int second);
+        return (first > second) ? first : second;
+    endfunction
+
+    // 18 bits at the default counts
+    localparam int LONGEST = larger(larger(POWER_ON_COUNT, RANGE_COUNT), larger(OVERLOAD_COUNT, SETTLE_COUNT));
+    localparam int WIDTH   = $clog2(LONGEST);
 
     typedef enum logic [2:0] {
         POWER_ON,

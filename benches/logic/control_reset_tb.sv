@@ -8,7 +8,7 @@ module control_reset_tb;
 
     localparam real PERIOD         = 10000.0;
     localparam int  RESET_CYCLES   = 5;
-    localparam int  RELEASE_CYCLES = 2200;
+    localparam int  RELEASE_CYCLES = 132200;  // past the power-on count
 
     logic clock = 1'b0;
     logic reset_n = 1'bx;

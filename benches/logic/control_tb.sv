@@ -6,8 +6,8 @@
 
 module control_tb;
 
-    localparam int    POWER_ON_COUNT = 2000;
-    localparam int    RANGE_COUNT    = 500;
+    localparam int    POWER_ON_COUNT = 132000;
+    localparam int    RANGE_COUNT    = 132000;
     localparam int    OVERLOAD_COUNT = 100;
     localparam int    SETTLE_COUNT   = 500;
     localparam real   PERIOD         = 10000.0;

@@ -22,15 +22,15 @@ ireference vdd       iref 1u
 * Electrode and overloads
 * ------------------------------------------------------------------------------
 
-* Overloads of 200 mV: ovl at 36 ms and under at 51 ms for 3 ms, two short
-* ones at 66 and 69 ms, and at 76 ms one whose flag returns at 82.5 ms.
+* Overloads of 200 mV: ovl at 3.966 s and under at 3.981 s for 3 ms, two short
+* ones at 3.996 and 3.999 s, and at 4.006 s one whose flag returns at 4.0125 s.
 vsignal    signal    vref pwl(0 0
-+ 36m 0   36.01m  0.2  39m    0.2  39.01m  0
-+ 51m 0   51.01m -0.2  54m   -0.2  54.01m  0
-+ 66m 0   66.01m  0.2  66.3m  0.2  66.31m  0
-+ 69m 0   69.01m -0.2  69.3m -0.2  69.31m  0
-+ 76m 0   76.01m  0.2  78m    0.2  78.01m  0
-+ 82.5m 0 82.51m  0.2  82.8m  0.2  82.81m  0)
++ 3.966    0  3.96601  0.2  3.969   0.2  3.96901  0
++ 3.981    0  3.98101 -0.2  3.984  -0.2  3.98401  0
++ 3.996    0  3.99601  0.2  3.9963  0.2  3.99631  0
++ 3.999    0  3.99901 -0.2  3.9993 -0.2  3.99931  0
++ 4.006    0  4.00601  0.2  4.008   0.2  4.00801  0
++ 4.0125   0  4.01251  0.2  4.0128  0.2  4.01281  0)
 voffset    electrode signal    20m
 rspread    electrode interface 200k
 rleak      interface in        85meg
@@ -48,12 +48,18 @@ cload out vss 2p
 * Control logic
 * ------------------------------------------------------------------------------
 
-* 100 kHz clock; reset and range request move between its edges
-vclock   clock   0 pulse(0 {vdd} 0 5n 5n 4.995u 10u)
-vreset   reset_n 0 pwl(0 0 50u 0 50.005u {vdd})
-vrequest request 0 pwl(0 0 22.005m 0 22.01m {vdd} 29.005m {vdd} 29.01m 0)
+* 100 kHz clock rising every 10 us; reset and range request move between its
+* rising edges. The clock is a digital oscillator, because an analog clock
+* costs some thirty time points a cycle, and through the bridge its edges pass
+* an unknown level that Icarus counts as a second rising edge.
+vcontrol clock_control 0 0
+aclock   clock_control clock_d oscillator
+.model oscillator d_osc(cntl_array=[-1 1] freq_array=[100k 100k] duty_cycle=0.5 init_phase=180
++ rise_delay=1n fall_delay=1n)
+vreset   reset_n 0 pwl(0 0 55u 0 55.005u {vdd})
+vrequest request 0 pwl(0 0 1.322005 0 1.32201 {vdd} 2.644005 {vdd} 2.64401 0)
 
-areceiver [clock reset_n request ovl under] [clock_d reset_d request_d ovl_d under_d] receiver
+areceiver [reset_n request ovl under] [reset_d request_d ovl_d under_d] receiver
 .model receiver adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=100p fall_delay=100p
 
 acontrol [clock_d reset_d request_d ovl_d under_d] [range_d settle_d] control
@@ -76,7 +82,7 @@ cunder  under         vss    50f
 .control
 pre_osdi channel_model.osdi
 save v(vdd) v(out) v(vref) v(lfp) v(settle) v(ovl) v(under)
-tran 10u 92m
+tran 10u 4.022
 
 * ------------------------------------------------------------------------------
 * Measurements
@@ -102,49 +108,49 @@ end
 meas tran m_power_settle find v(settle) at=1m
 meas tran m_power_range  find v(lfp) at=1m
 meas tran m_power_fall   when v(settle)=$&level fall=1
-meas tran m_power_output find deviation at=21m
-meas tran m_power_flags  max flag from=20.5m to=21.5m
+meas tran m_power_output find deviation at=1.321
+meas tran m_power_flags  max flag from=1.3205 to=1.3215
 
-* range change up at 22.005 ms and down at 29.005 ms
-meas tran m_up_settle   when v(settle)=$&level rise=1 from=21.5m to=28.5m
-meas tran m_up_range    when v(lfp)=$&level rise=1 from=21.5m to=28.5m
-meas tran m_up_fall     when v(settle)=$&level fall=1 from=21.5m to=28.5m
-meas tran m_up_output   find deviation at=28m
-meas tran m_down_settle when v(settle)=$&level rise=1 from=28.5m to=35.5m
-meas tran m_down_range  when v(lfp)=$&level fall=1 from=28.5m to=35.5m
-meas tran m_down_fall   when v(settle)=$&level fall=1 from=28.5m to=35.5m
-meas tran m_down_output find deviation at=35m
+* range change up at 1.322005 s and down at 2.644005 s
+meas tran m_up_settle   when v(settle)=$&level rise=1 from=1.3215 to=2.6435
+meas tran m_up_range    when v(lfp)=$&level rise=1 from=1.3215 to=2.6435
+meas tran m_up_fall     when v(settle)=$&level fall=1 from=1.3215 to=2.6435
+meas tran m_up_output   find deviation at=2.643
+meas tran m_down_settle when v(settle)=$&level rise=1 from=2.6435 to=3.9655
+meas tran m_down_range  when v(lfp)=$&level fall=1 from=2.6435 to=3.9655
+meas tran m_down_fall   when v(settle)=$&level fall=1 from=2.6435 to=3.9655
+meas tran m_down_output find deviation at=3.965
 
-* ovl held for 3 ms at 36 ms
-meas tran m_ovl_rise   when v(ovl)=$&level rise=1 from=35.5m to=50.5m
-meas tran m_ovl_settle when v(settle)=$&level rise=1 from=35.5m to=50.5m
-meas tran m_ovl_held   find v(settle) at=39m
-meas tran m_ovl_clear  when flag=$&level fall=last from=35.5m to=50.5m
-meas tran m_ovl_fall   when v(settle)=$&level fall=1 from=35.5m to=50.5m
+* ovl held for 3 ms at 3.966 s
+meas tran m_ovl_rise   when v(ovl)=$&level rise=1 from=3.9655 to=3.9805
+meas tran m_ovl_settle when v(settle)=$&level rise=1 from=3.9655 to=3.9805
+meas tran m_ovl_held   find v(settle) at=3.969
+meas tran m_ovl_clear  when flag=$&level fall=last from=3.9655 to=3.9805
+meas tran m_ovl_fall   when v(settle)=$&level fall=1 from=3.9655 to=3.9805
 let probe = m_ovl_fall + 0.5m
 meas tran m_ovl_output find deviation at=$&probe
 
-* under held for 3 ms at 51 ms
-meas tran m_under_rise   when v(under)=$&level rise=1 from=50.5m to=65.5m
-meas tran m_under_settle when v(settle)=$&level rise=1 from=50.5m to=65.5m
-meas tran m_under_held   find v(settle) at=54m
-meas tran m_under_clear  when flag=$&level fall=last from=50.5m to=65.5m
-meas tran m_under_fall   when v(settle)=$&level fall=1 from=50.5m to=65.5m
+* under held for 3 ms at 3.981 s
+meas tran m_under_rise   when v(under)=$&level rise=1 from=3.9805 to=3.9955
+meas tran m_under_settle when v(settle)=$&level rise=1 from=3.9805 to=3.9955
+meas tran m_under_held   find v(settle) at=3.984
+meas tran m_under_clear  when flag=$&level fall=last from=3.9805 to=3.9955
+meas tran m_under_fall   when v(settle)=$&level fall=1 from=3.9805 to=3.9955
 let probe = m_under_fall + 0.5m
 meas tran m_under_output find deviation at=$&probe
 
-* flags released early at 66 and 69 ms
-meas tran m_short_ovl    max v(ovl) from=66m to=67m
-meas tran m_short_under  max v(under) from=69m to=70m
-meas tran m_short_settle max v(settle) from=66m to=75.5m
+* flags released early at 3.996 and 3.999 s
+meas tran m_short_ovl    max v(ovl) from=3.996 to=3.997
+meas tran m_short_under  max v(under) from=3.999 to=4.000
+meas tran m_short_settle max v(settle) from=3.996 to=4.0055
 
 * a flag that returns during the settle count
-meas tran m_return_rise   when flag=$&level rise=1 from=75.5m to=92m
-meas tran m_return_settle when v(settle)=$&level rise=1 from=75.5m to=92m
-meas tran m_return_first  when flag=$&level fall=last from=75.5m to=82.4m
-meas tran m_return_again  when flag=$&level rise=1 from=82.4m to=92m
-meas tran m_return_clear  when flag=$&level fall=last from=75.5m to=92m
-meas tran m_return_fall   when v(settle)=$&level fall=1 from=75.5m to=92m
+meas tran m_return_rise   when flag=$&level rise=1 from=4.0055 to=4.022
+meas tran m_return_settle when v(settle)=$&level rise=1 from=4.0055 to=4.022
+meas tran m_return_first  when flag=$&level fall=last from=4.0055 to=4.0124
+meas tran m_return_again  when flag=$&level rise=1 from=4.0124 to=4.022
+meas tran m_return_clear  when flag=$&level fall=last from=4.0055 to=4.022
+meas tran m_return_fall   when v(settle)=$&level fall=1 from=4.0055 to=4.022
 let probe = m_return_first + 5.1m
 meas tran m_return_held   find v(settle) at=$&probe
 
@@ -152,8 +158,8 @@ meas tran m_return_held   find v(settle) at=$&probe
 * Checks
 * ------------------------------------------------------------------------------
 
-* Counts at 100 kHz: power-on 2000, range 500, overload 100, settle 500. The
-* synchroniser adds two cycles and the sampling edge up to one more.
+* Counts at 100 kHz: power-on 132000, range 132000, overload 100, settle 500.
+* The synchroniser adds two cycles and the sampling edge up to one more.
 let high = 0.9 * supply
 let low  = 0.1 * supply
 
@@ -164,8 +170,8 @@ let got_power_range    = m_power_range
 let min_power_range    = -low
 let max_power_range    = low
 let got_power_release  = m_power_fall
-let min_power_release  = 20.0m
-let max_power_release  = 20.1m
+let min_power_release  = 1.3200
+let max_power_release  = 1.3201
 let got_power_output   = m_power_output
 let min_power_output   = -50m
 let max_power_output   = 50m
@@ -173,33 +179,33 @@ let got_power_flags    = m_power_flags
 let min_power_flags    = -low
 let max_power_flags    = low
 
-let got_up_lead        = m_up_settle - 22.0075m
+let got_up_lead        = m_up_settle - 1.3220075
 let min_up_lead        = 15u
 let max_up_lead        = 35u
 let got_up_order       = m_up_range - m_up_settle
 let min_up_order       = 5u
 let max_up_order       = 15u
 let got_up_hold        = m_up_fall - m_up_range
-let min_up_hold        = 4.99m
-let max_up_hold        = 5.01m
+let min_up_hold        = 1.31999
+let max_up_hold        = 1.32001
 let got_up_output      = m_up_output
 let min_up_output      = -50m
 let max_up_output      = 50m
 
-let got_down_lead      = m_down_settle - 29.0075m
+let got_down_lead      = m_down_settle - 2.6440075
 let min_down_lead      = 15u
 let max_down_lead      = 35u
 let got_down_order     = m_down_range - m_down_settle
 let min_down_order     = 5u
 let max_down_order     = 15u
 let got_down_hold      = m_down_fall - m_down_range
-let min_down_hold      = 4.99m
-let max_down_hold      = 5.01m
+let min_down_hold      = 1.31999
+let max_down_hold      = 1.32001
 let got_down_output    = m_down_output
 let min_down_output    = -50m
 let max_down_output    = 50m
 
-let got_ovl_flag       = m_ovl_rise - 36m
+let got_ovl_flag       = m_ovl_rise - 3.966
 let min_ovl_flag       = 0
 let max_ovl_flag       = 0.2m
 let got_ovl_timer      = m_ovl_settle - m_ovl_rise
@@ -215,7 +221,7 @@ let got_ovl_output     = m_ovl_output
 let min_ovl_output     = -50m
 let max_ovl_output     = 50m
 
-let got_under_flag     = m_under_rise - 51m
+let got_under_flag     = m_under_rise - 3.981
 let min_under_flag     = 0
 let max_under_flag     = 0.2m
 let got_under_timer    = m_under_settle - m_under_rise

@@ -101,6 +101,8 @@ def main(arguments):
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "model_records")
     options = parser.parse_args(arguments)
 
+    # ngspice runs in each record's folder, so a relative start-up folder would not be found.
+    options.out = options.out.resolve()
     try:
         prepare(options.out, options.parameters, options.vdd)
     except RecordError as problem:

@@ -1,5 +1,5 @@
 * ==============================================================================
-* startup_record.sp  Model power-up and release, one second long
+* startup_record.sp  Model power-up and release, two seconds long
 * ==============================================================================
 
 .control
@@ -11,19 +11,20 @@ pre_osdi channel_model.osdi
 .include model_parameters.spice
 .param supply_start   = 0
 .param settle_start   = 1
-.param settle_stop    = 20m
+.param settle_stop    = 1.32
 .param tone_amplitude = 100u
 
 nchannel vdd 0 in vref vpr iref lfp settle ovl under out channel_fit
 
-* The transistor startup bench's sequence, run on to 1 s. The input pair's gate
-* current charges the electrode's 3100 pF through 85 MOhm in about 0.26 s.
+* The transistor startup bench's sequence with the control logic's power-on
+* count of 1.32 s, run on to 2 s. The input pair's gate current charges the
+* electrode's 3100 pF through 85 MOhm with a time constant of 0.26 s.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(vref) v(settle)
-tran 10u 1 0 10u
+tran 10u 2 0 10u
 wrdata startup.txt v(out) v(vref) v(settle)
 .endc
 .end
