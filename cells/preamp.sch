@@ -20,12 +20,12 @@ C {ipin.sym} -200 -1080 0 0 {name=p8 lab=lfp}
 C {iopin.sym} -200 -1040 0 0 {name=p9 lab=ibias}
 T {bias from ibias} 100 -1400 0 0 0.4 0.4 {}
 T {M5 lifts bias_n while the supply rises. Without it the bias loop can rest with cascode_p at vdd and no current.} 800 -1390 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -1300 0 0 {name=M1 l=8u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -1300 0 0 {name=M1 l=16u w=64u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -1270 0 0 {name=l1 lab=pin_source}
 C {lab_pin.sym} 220 -1330 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} 180 -1300 0 0 {name=l3 lab=ibias}
 C {lab_pin.sym} 220 -1300 0 0 {name=l4 lab=vdd}
-T {unit source, 1 uA, L of 8 um for low flicker current} 140 -1240 0 0 0.2 0.2 {}
+T {reference, 1 uA, four times the unit area for flicker} 140 -1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -1300 0 0 {name=M2 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -1270 0 0 {name=l5 lab=ibias}
 C {lab_pin.sym} 720 -1330 0 0 {name=l6 lab=pin_source}
@@ -37,7 +37,7 @@ C {lab_pin.sym} 1220 -1270 0 0 {name=l9 lab=bias_n_source}
 C {lab_pin.sym} 1220 -1330 0 0 {name=l10 lab=vdd}
 C {lab_pin.sym} 1180 -1300 0 0 {name=l11 lab=ibias}
 C {lab_pin.sym} 1220 -1300 0 0 {name=l12 lab=vdd}
-T {half unit, 0.5 uA, L as M1} 1140 -1240 0 0 0.2 0.2 {}
+T {half unit of 32/8 um, 0.5 uA} 1140 -1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -1300 0 0 {name=M4 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 -1270 0 0 {name=l13 lab=bias_n}
 C {lab_pin.sym} 1720 -1330 0 0 {name=l14 lab=bias_n_source}
@@ -61,7 +61,7 @@ C {lab_pin.sym} 720 -1070 0 0 {name=l25 lab=cascode_n_source}
 C {lab_pin.sym} 720 -1130 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 680 -1100 0 0 {name=l27 lab=ibias}
 C {lab_pin.sym} 720 -1100 0 0 {name=l28 lab=vdd}
-T {quarter unit, 0.25 uA, L as M1} 640 -1040 0 0 0.2 0.2 {}
+T {quarter unit, 0.25 uA} 640 -1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -1100 0 0 {name=M8 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -1070 0 0 {name=l29 lab=cascode_n}
 C {lab_pin.sym} 1220 -1130 0 0 {name=l30 lab=cascode_n_source}
@@ -113,12 +113,13 @@ T {half sink unit, 0.25 uA} 2140 -840 0 0 0.2 0.2 {}
 T {input stage and injection} 100 -640 0 0 0.4 0.4 {}
 T {M18, M19, M22 and M23 have their bulks on their own sources, which removes the body effect that the 1.08 V headroom cannot afford.} 800 -630 0 0 0.25 0.25 {}
 T {M18 and M19 leak about 0.1 nA from each gate at 27 C and 0.24 nA at 70 C, so the electrode resistance shifts in by up to 28 mV.} 800 -590 0 0 0.25 0.25 {}
+T {With both injection gates on vref the tail cascode M21 runs about 80 mV into triode at ss_cold: 1.08 V has no room for a 0.45 V gate, 0.34 V of Vsg, the degeneration drop and two saturated devices.} 800 -670 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -540 0 0 {name=M16 l=8u w=320u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -510 0 0 {name=l61 lab=tail_source}
 C {lab_pin.sym} 220 -570 0 0 {name=l62 lab=vdd}
 C {lab_pin.sym} 180 -540 0 0 {name=l63 lab=ibias}
 C {lab_pin.sym} 220 -540 0 0 {name=l64 lab=vdd}
-T {tail, 10 units, 10 uA, L as M1} 140 -480 0 0 0.2 0.2 {}
+T {tail, 10 units, 10 uA} 140 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -540 0 0 {name=M17 l=1u w=160u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -510 0 0 {name=l65 lab=tail}
 C {lab_pin.sym} 720 -570 0 0 {name=l66 lab=tail_source}
@@ -137,25 +138,25 @@ C {lab_pin.sym} 1720 -570 0 0 {name=l74 lab=tail}
 C {lab_pin.sym} 1680 -540 0 0 {name=l75 lab=inn}
 C {lab_pin.sym} 1720 -540 0 0 {name=l76 lab=tail}
 T {input, matches M18} 1640 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -540 0 0 {name=M20 l=8u w=160u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -540 0 0 {name=M20 l=8u w=320u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -510 0 0 {name=l77 lab=inject_source}
 C {lab_pin.sym} 2220 -570 0 0 {name=l78 lab=vdd}
 C {lab_pin.sym} 2180 -540 0 0 {name=l79 lab=ibias}
 C {lab_pin.sym} 2220 -540 0 0 {name=l80 lab=vdd}
-T {injection tail, 5 units, 5 uA, L as M1} 2140 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -340 0 0 {name=M21 l=1u w=80u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {injection tail, 10 units, steers 4.6 uA with half of it} 2140 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -340 0 0 {name=M21 l=1u w=160u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -310 0 0 {name=l81 lab=inject_tail}
 C {lab_pin.sym} 220 -370 0 0 {name=l82 lab=inject_source}
 C {lab_pin.sym} 180 -340 0 0 {name=l83 lab=cascode_p}
 C {lab_pin.sym} 220 -340 0 0 {name=l84 lab=vdd}
-T {injection tail cascode, 5 units} 140 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -340 0 0 {name=M22 l=1u w=90u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {injection tail cascode, 10 units} 140 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -340 0 0 {name=M22 l=0.5u w=360u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -310 0 0 {name=l85 lab=fold_left}
 C {lab_pin.sym} 720 -370 0 0 {name=l86 lab=inject_left}
 C {lab_pin.sym} 680 -340 0 0 {name=l87 lab=vlp}
 C {lab_pin.sym} 720 -340 0 0 {name=l88 lab=inject_left}
-T {injection, 90 um2 so its gate leaks under 10 pA} 640 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -340 0 0 {name=M23 l=1u w=90u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {injection, 180 um2 for flicker, W/L 720 for Vsg} 640 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -340 0 0 {name=M23 l=0.5u w=360u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -310 0 0 {name=l89 lab=fold_right}
 C {lab_pin.sym} 1220 -370 0 0 {name=l90 lab=inject_right}
 C {lab_pin.sym} 1180 -340 0 0 {name=l91 lab=vlp_reference}
@@ -163,13 +164,13 @@ C {lab_pin.sym} 1220 -340 0 0 {name=l92 lab=inject_right}
 T {injection, matches M22} 1140 -280 0 0 0.2 0.2 {}
 T {folded cascode and load} 100 -80 0 0 0.4 0.4 {}
 T {M32 holds fold_right at a copy of the sink gate voltage and drives M27, which adds about 33 dB of DC gain.} 800 -70 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 20 0 0 {name=M24 l=36u w=57u ng=19 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 20 0 0 {name=M24 l=36u w=72u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -10 0 0 {name=l93 lab=fold_left}
 C {lab_pin.sym} 220 50 0 0 {name=l94 lab=vss}
 C {lab_pin.sym} 180 20 0 0 {name=l95 lab=bias_n}
 C {lab_pin.sym} 220 20 0 0 {name=l96 lab=vss}
-T {fold sink, 19 units, long for flicker} 140 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 20 0 0 {name=M25 l=36u w=57u ng=19 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fold sink, 24 units, input and injection 5 uA each, fold 2 uA} 140 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 20 0 0 {name=M25 l=36u w=72u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -10 0 0 {name=l97 lab=fold_right}
 C {lab_pin.sym} 720 50 0 0 {name=l98 lab=vss}
 C {lab_pin.sym} 680 20 0 0 {name=l99 lab=bias_n}
@@ -222,7 +223,7 @@ C {lab_pin.sym} 2220 250 0 0 {name=l129 lab=boost_source}
 C {lab_pin.sym} 2220 190 0 0 {name=l130 lab=vdd}
 C {lab_pin.sym} 2180 220 0 0 {name=l131 lab=ibias}
 C {lab_pin.sym} 2220 220 0 0 {name=l132 lab=vdd}
-T {quarter unit, booster load, L as M1} 2140 280 0 0 0.2 0.2 {}
+T {quarter unit, booster load} 2140 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 420 0 0 {name=M34 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 450 0 0 {name=l133 lab=boost_gate}
 C {lab_pin.sym} 220 390 0 0 {name=l134 lab=boost_source}
@@ -237,14 +238,14 @@ C {lab_pin.sym} 180 780 0 0 {name=l139 lab=lfp}
 C {lab_pin.sym} 220 780 0 0 {name=l140 lab=vss}
 T {switch, a few kOhm on} 140 840 0 0 0.2 0.2 {}
 T {gain divider and band capacitors} 100 1040 0 0 0.4 0.4 {}
-C {sg13g2_pr/rhigh.sym} 200 1140 0 0 {name=R1 w=1e-6 l=3.42e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 200 1140 0 0 {name=R1 w=1e-6 l=1.65e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 1110 0 0 {name=l141 lab=inn}
 C {lab_pin.sym} 200 1170 0 0 {name=l142 lab=vref}
-T {gain foot, 4.7 kOhm} 140 1200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 700 1140 0 0 {name=R2 w=1e-6 l=565e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {gain foot, 2.5 kOhm for its thermal noise} 140 1200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 700 1140 0 0 {name=R2 w=1e-6 l=282e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 1110 0 0 {name=l143 lab=out}
 C {lab_pin.sym} 700 1170 0 0 {name=l144 lab=inn}
-T {165 x R1, same width} 640 1200 0 0 0.2 0.2 {}
+T {160 x R1 with contacts, same width} 640 1200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 1340 0 0 {name=C1 model=cap_cmim w=45.5e-6 l=45.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 1310 0 0 {name=l145 lab=vo1}
 C {lab_pin.sym} 200 1370 0 0 {name=l146 lab=vss}
@@ -275,49 +276,49 @@ C {sg13g2_pr/cap_cmim.sym} 2200 1340 0 0 {name=C9 model=cap_cmim w=20e-6 l=20e-6
 C {lab_pin.sym} 2200 1310 0 0 {name=l300 lab=boost_gate}
 C {lab_pin.sym} 2200 1370 0 0 {name=l301 lab=vss}
 T {booster compensation, 0.6 pF. Without it the booster loop rings after a supply step.} 2240 1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1700 -340 0 0 {name=R3 w=1e-6 l=15.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1700 -340 0 0 {name=R3 w=4e-6 l=63.96e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 -370 0 0 {name=l310 lab=degeneration_left}
 C {lab_pin.sym} 1700 -310 0 0 {name=l311 lab=inject_left}
-T {degeneration, 22 kOhm, sets gm_inj/gm1 near 0.2} 1740 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2000 -340 0 0 {name=R4 w=1e-6 l=15.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {degeneration, 22 kOhm, gm_inj/gm1 0.16 to 0.34, wide for flicker} 1740 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2000 -340 0 0 {name=R4 w=4e-6 l=63.96e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 -370 0 0 {name=l312 lab=degeneration_right}
 C {lab_pin.sym} 2000 -310 0 0 {name=l313 lab=inject_right}
 T {matches R3} 2040 -360 0 0 0.2 0.2 {}
 T {range degeneration} 100 1640 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1740 0 0 {name=M36 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1740 0 0 {name=M36 l=0.5u w=15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1770 0 0 {name=l320 lab=degeneration_left}
 C {lab_pin.sym} 220 1710 0 0 {name=l321 lab=inject_tail}
 C {lab_pin.sym} 180 1740 0 0 {name=l322 lab=lfp}
 C {lab_pin.sym} 220 1740 0 0 {name=l323 lab=vdd}
-T {bypass, on in full band} 140 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 1740 0 0 {name=M37 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bypass, on in full band, 7.5 um2 for flicker} 140 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1740 0 0 {name=M37 l=0.5u w=15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 1770 0 0 {name=l324 lab=degeneration_right}
 C {lab_pin.sym} 720 1710 0 0 {name=l325 lab=inject_tail}
 C {lab_pin.sym} 680 1740 0 0 {name=l326 lab=lfp}
 C {lab_pin.sym} 720 1740 0 0 {name=l327 lab=vdd}
 T {matches M36} 640 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1200 1740 0 0 {name=R5 w=1e-6 l=231e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1200 1740 0 0 {name=R5 w=1e-6 l=232.87e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1710 0 0 {name=l328 lab=inject_tail}
 C {lab_pin.sym} 1200 1770 0 0 {name=l329 lab=degeneration_left}
-T {field-potential degeneration} 1140 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1450 1740 0 0 {name=R6 w=1e-6 l=231e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {field-potential degeneration, 15 x R3} 1140 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1450 1740 0 0 {name=R6 w=1e-6 l=232.87e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1450 1710 0 0 {name=l330 lab=inject_tail}
 C {lab_pin.sym} 1450 1770 0 0 {name=l331 lab=degeneration_right}
 T {matches R5} 1390 1800 0 0 0.2 0.2 {}
 T {start-up} 100 1940 0 0 0.4 0.4 {}
 T {M38 to M41 pull cascode_p down and lift bias_n while bias_n is low. Without them the channel has two dead states, one with cascode_p at vdd and one with the fold nodes near vdd, where the fold sinks' drain-edge tunnelling holds bias_n down.} 800 1950 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2100 0 0 {name=M38 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2100 0 0 {name=M38 l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 2130 0 0 {name=l340 lab=startup}
 C {lab_pin.sym} 220 2070 0 0 {name=l341 lab=vdd}
 C {lab_pin.sym} 180 2100 0 0 {name=l342 lab=vss}
 C {lab_pin.sym} 220 2100 0 0 {name=l343 lab=vdd}
-T {weak pull-up, tens of nA} 140 2160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 2100 0 0 {name=M39 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak pull-up, long so that M39 wins at a sixteenth of the bias} 140 2160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 2100 0 0 {name=M39 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 2070 0 0 {name=l344 lab=startup}
 C {lab_pin.sym} 720 2130 0 0 {name=l345 lab=vss}
 C {lab_pin.sym} 680 2100 0 0 {name=l346 lab=bias_n}
 C {lab_pin.sym} 720 2100 0 0 {name=l347 lab=vss}
-T {wins once bias_n is up} 640 2160 0 0 0.2 0.2 {}
+T {wins once bias_n is up, wide for the field-potential bias_n} 640 2160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2100 0 0 {name=M40 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 2070 0 0 {name=l348 lab=cascode_p}
 C {lab_pin.sym} 1220 2130 0 0 {name=l349 lab=vss}

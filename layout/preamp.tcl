@@ -14,7 +14,7 @@
 
 # name  type  drain gate source bulk  w(um) l(um)
 set mos_table {
-    M1  pmos pin_source        ibias        vdd               vdd           32    8
+    M1  pmos pin_source        ibias        vdd               vdd           64   16
     M2  pmos ibias             cascode_p    pin_source        vdd           16    1
     M3  pmos bias_n_source     ibias        vdd               vdd           16    8
     M4  pmos bias_n            cascode_p    bias_n_source     vdd            8    1
@@ -33,12 +33,12 @@ set mos_table {
     M17 pmos tail              cascode_p    tail_source       vdd          160    1
     M18 pmos fold_left         in           tail              tail         500    3.6
     M19 pmos fold_right        inn          tail              tail         500    3.6
-    M20 pmos inject_source     ibias        vdd               vdd          160    8
-    M21 pmos inject_tail       cascode_p    inject_source     vdd           80    1
-    M22 pmos fold_left         vlp          inject_left       inject_left   90    1
-    M23 pmos fold_right        vlp_reference inject_right     inject_right  90    1
-    M24 nmos fold_left         bias_n       vss               vss           57   36
-    M25 nmos fold_right        bias_n       vss               vss           57   36
+    M20 pmos inject_source     ibias        vdd               vdd          320    8
+    M21 pmos inject_tail       cascode_p    inject_source     vdd          160    1
+    M22 pmos fold_left         vlp          inject_left       inject_left  360    0.5
+    M23 pmos fold_right        vlp_reference inject_right     inject_right 360    0.5
+    M24 nmos fold_left         bias_n       vss               vss           72   36
+    M25 nmos fold_right        bias_n       vss               vss           72   36
     M26 nmos gate_load         cascode_n    fold_left         vss           30    3
     M27 nmos vo1               boost_gate   fold_right        vss           30    3
     M28 pmos load_left         gate_load    vdd               vdd           30   20
@@ -49,22 +49,22 @@ set mos_table {
     M33 pmos boost_source      ibias        vdd               vdd            8    8
     M34 pmos boost_gate        cascode_p    boost_source      vdd            4    1
     M35 nmos lfp_bottom        lfp          vss               vss            2    0.13
-    M36 pmos degeneration_left lfp          inject_tail       vdd            4    0.13
-    M37 pmos degeneration_right lfp         inject_tail       vdd            4    0.13
-    M38 pmos startup           vss          vdd               vdd            0.15 10
-    M39 nmos startup           bias_n       vss               vss            1    1
+    M36 pmos degeneration_left lfp          inject_tail       vdd           15    0.5
+    M37 pmos degeneration_right lfp         inject_tail       vdd           15    0.5
+    M38 pmos startup           vss          vdd               vdd            0.15 40
+    M39 nmos startup           bias_n       vss               vss            4    1
     M40 nmos cascode_p         startup      vss               vss            1    0.5
     M41 nmos vdd               startup      bias_n            vss            1    0.5
 }
 
-# rhigh, 1 um wide: name  end_a end_b  l(um)  pieces in series (odd)
+# rhigh: name  end_a end_b  w(um)  l(um)  pieces in series (odd)
 set res_table {
-    R1 inn               vref               3.42  1
-    R2 out               inn              565    25
-    R3 degeneration_left  inject_left       15.4   1
-    R4 degeneration_right inject_right      15.4   1
-    R5 inject_tail       degeneration_left 231    11
-    R6 inject_tail       degeneration_right 231   11
+    R1 inn               vref               1    1.65   1
+    R2 out               inn                1  282     25
+    R3 degeneration_left  inject_left       4   63.96    3
+    R4 degeneration_right inject_right      4   63.96    3
+    R5 inject_tail       degeneration_left  1  232.87   11
+    R6 inject_tail       degeneration_right 1  232.87   11
 }
 
 # cap_cmim: name  top bottom  side(um)  cap row
@@ -127,18 +127,17 @@ lappend rows [list [fingers M26 6] [fingers M27 6] [fingers M11 1] [fingers M14 
     {cascode_p_sink M12 vss M15 cascode_load_sink} [fingers M6 1] [fingers M9 1] \
     [fingers M32 1] [fingers M35 1] [fingers M39 1] [fingers M40 1] [fingers M41 1]]
 # PMOS cascodes, bias, degeneration switches
-lappend rows [list [fingers M17 16] [fingers M21 8] [fingers M2 2] [fingers M4 1] \
+lappend rows [list [fingers M17 16] [fingers M21 16] [fingers M2 2] [fingers M4 1] \
     [fingers M8 1] [fingers M34 1] [fingers M30 1] [fingers M31 1] [fingers M10 1] \
-    [fingers M13 1] [fingers M5 1] [fingers M36 1] [fingers M37 1] [fingers M38 1]]
-# Loads, interdigitated ABBA
-lappend rows [list [chain vdd {M28 M29 M29 M28}]]
+    [fingers M13 1] [fingers M5 1] [fingers M36 2] [fingers M37 2] [fingers M38 1]]
+# Loads, interdigitated ABBA, and the bias reference
+lappend rows [list [chain vdd {M28 M29 M29 M28}] [fingers M1 4]]
 # Mirror sources
-lappend rows [list [fingers M20 16] \
-    {cascode_n_source M7 vdd M1 pin_source M1 vdd M1 pin_source M1 vdd M3 bias_n_source M3 vdd M33 boost_source}]
-lappend rows [list [fingers M16 32]]
+lappend rows [list [fingers M20 32]]
+lappend rows [list [fingers M16 32] {cascode_n_source M7 vdd M3 bias_n_source M3 vdd M33 boost_source}]
 # Input pair, injection pair crossed beside it
-lappend rows [list $pair_p [fingers M22 6] [fingers M23 6]]
-lappend rows [list $pair_q [fingers M23 6] [fingers M22 6]]
+lappend rows [list $pair_p [fingers M22 18] [fingers M23 18]]
+lappend rows [list $pair_q [fingers M23 18] [fingers M22 18]]
 lappend rows {resistors R2 R5 R6 R3 R4 R1}
 
 # ------------------------------------------------------------------------------
@@ -305,12 +304,12 @@ proc draw_segment {row strips cell x0 y0} {
 # ------------------------------------------------------------------------------
 
 proc res_cell {name} {
-    lassign $::res($name) end_a end_b l pieces
-    return [generate rhigh w 1 l [g [expr {double($l) / $pieces}]] bar 0 guard 0 nx $pieces]
+    lassign $::res($name) end_a end_b w l pieces
+    return [generate rhigh w $w l [g [expr {double($l) / $pieces}]] bar 0 guard 0 nx $pieces]
 }
 
 proc draw_resistor {row name x0 y0} {
-    lassign $::res($name) end_a end_b l pieces
+    lassign $::res($name) end_a end_b w l pieces
     set piece [g [expr {double($l) / $pieces}]]
     if {abs($piece * $pieces - $l) > 1e-6} { error "$name does not split into $pieces pieces" }
     set cell [res_cell $name]
@@ -319,14 +318,16 @@ proc draw_resistor {row name x0 y0} {
     set cy [expr {$y0 - $y1 + 0.2}]
     place $cell $cx $cy
     set head [expr {$piece / 2.0 + 0.24}]
-    set first [expr {$cx - ($pieces - 1) / 2.0 * 1.48}]
+    # The generator spaces its pieces 0.48 um apart.
+    set pitch [expr {$w + 0.48}]
+    set first [expr {$cx - ($pieces - 1) / 2.0 * $pitch}]
     for {set n 0} {$n < $pieces - 1} {incr n} {
         set hy [expr {$n % 2 ? $cy - $head : $cy + $head}]
-        set a [expr {$first + $n * 1.48}]
-        paint_box m2 [expr {$a - 0.43}] [expr {$hy - 0.185}] [expr {$a + 1.48 + 0.43}] [expr {$hy + 0.185}]
+        set a [expr {$first + $n * $pitch}]
+        paint_box m2 [expr {$a - 0.43}] [expr {$hy - 0.185}] [expr {$a + $pitch + 0.43}] [expr {$hy + 0.185}]
     }
     stub $row down $end_a $first [expr {$cy - $head}]
-    stub $row up $end_b [expr {$first + ($pieces - 1) * 1.48}] [expr {$cy + $head}]
+    stub $row up $end_b [expr {$first + ($pieces - 1) * $pitch}] [expr {$cy + $head}]
     return [expr {$x2 - $x1}]
 }
 
@@ -362,7 +363,7 @@ proc draw_capacitor {name x0 y0} {
 # Plan: each row's height and the nets it drops and raises
 # ------------------------------------------------------------------------------
 
-foreach {name end_a end_b l pieces} $res_table { set res($name) [list $end_a $end_b $l $pieces] }
+foreach {name end_a end_b w l pieces} $res_table { set res($name) [list $end_a $end_b $w $l $pieces] }
 foreach {name top bottom side cap_row} $cap_table { set cap($name) [list $top $bottom $side] }
 
 proc row_plan {row} {
@@ -418,7 +419,7 @@ for {set c 0} {$c <= $count} {incr c} {
 # Nets, each with a trunk column at the left.
 set nets {}
 foreach {name type drain gate source bulk w l} $mos_table { lappend nets $drain $gate $source $bulk }
-foreach {name end_a end_b l pieces} $res_table { lappend nets $end_a $end_b }
+foreach {name end_a end_b w l pieces} $res_table { lappend nets $end_a $end_b }
 foreach {name top bottom side cap_row} $cap_table { lappend nets $top $bottom }
 set nets [lsort -unique $nets]
 set k 0
