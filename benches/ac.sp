@@ -5,8 +5,7 @@
 .include benches/fixture.sp
 .param input_ac = 1
 
-xchannel vdd 0 in vref vpr iref lfp settle ovl under out out out out
-+ vint sum vlp replica channel_loops
+xchannel vdd 0 in vref vpr iref lfp settle ovl under out out out out vint channel_loops
 
 .include benches/hold.sp
 

@@ -4,6 +4,11 @@
 
 .include cells/channel.spice
 
+* The solver's own conductances stay far under the femtoamperes at vint. The
+* held operating point of a small-signal bench needs more Newton iterations
+* than the default 100 in some corners and ranges.
+.options abstol=1e-16 gmin=1e-18 itl1=2000 itl2=2000
+
 * ------------------------------------------------------------------------------
 * Bench parameters
 * ------------------------------------------------------------------------------
@@ -67,6 +72,8 @@ vsettle_source settle_drive 0 dc {max(settle, settle_start) * vdd}
 + pwl(0 {max(settle, settle_start) * vdd} {settle_stop} {max(settle, settle_start) * vdd} {settle_stop + 1n} {settle * vdd}
 + {settle_again} {settle * vdd} {settle_again + 1n} {vdd} {settle_again_stop} {vdd} {settle_again_stop + 1n} {settle * vdd})
 rsettle        settle_drive settle 1k  noisy=0
+* the bench's own settle level, read by the hold of a small-signal bench
+vsettle_level  settle_level 0 dc {settle * vdd}
 iref_source    vdd          iref   dc {supply_start * 1u} pwl(0 {supply_start * 1u} 10u 1u)
 
 * ------------------------------------------------------------------------------

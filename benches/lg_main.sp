@@ -4,8 +4,7 @@
 
 .include benches/fixture.sp
 
-xchannel vdd 0 in vref vpr iref lfp settle ovl under out return out out
-+ vint sum vlp replica channel_loops
+xchannel vdd 0 in vref vpr iref lfp settle ovl under out return out out vint channel_loops
 
 .include benches/hold.sp
 .include benches/loop_probe.sp

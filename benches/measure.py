@@ -240,39 +240,13 @@ def integrated_noise(frequency, density, start, stop):
 # Benches
 # ------------------------------------------------------------------------------
 
-HOLD_MARK = "servo state held after bisection"
-BALANCE_MARK = "settle balance out less vref"
-BALANCE_LIMIT = 0.1
-
-
 def check_operating_point(folder):
-    """Fails where ngspice found no operating point and fell back to a transient one.
-
-    A bench that holds the servo state is judged from the hold on, because the
-    bisection before it may try levels at which no operating point exists.
-    """
+    """Fails where ngspice found no operating point and fell back to a transient one."""
     log = folder / "run.log"
     if not log.is_file():
         raise MeasureError(f"{log} is missing")
-    text = log.read_text(errors="replace")
-    if HOLD_MARK in text:
-        text = text[text.rindex(HOLD_MARK):]
-        check_balance(text)
-    if "Transient op started" in text:
+    if "Transient op started" in log.read_text(errors="replace"):
         raise MeasureError("ngspice found no operating point and fell back to a transient one")
-
-
-def check_balance(text):
-    """Fails where the settle-mode bisection ended with out far from vref, so no balanced state was found."""
-    lines = [line for line in text.splitlines() if line.startswith(BALANCE_MARK)]
-    if not lines:
-        raise MeasureError("the log holds no settle balance after the hold")
-    try:
-        offset = float(lines[-1][len(BALANCE_MARK):])
-    except ValueError:
-        raise MeasureError(f"unreadable settle balance: {lines[-1]}") from None
-    if not abs(offset) <= BALANCE_LIMIT:
-        raise MeasureError(f"the settle-mode bisection left out {offset:+.3f} V from vref, so no balanced state was found")
 
 
 TONE_HZ = 1000.0
@@ -373,7 +347,7 @@ def loop(folder):
 
 
 WINDOW = 0.05
-SETTLE_RECORD_AFTER = 5e-3
+RELEASE_RECORD = 50e-3
 
 
 def slow_deviation(table):
@@ -385,16 +359,23 @@ def slow_deviation(table):
 def startup(folder):
     table = read_table(folder / "startup.txt")
     time = column(table, "time")
+    if edges(time, column(table, "v(settle)")).size:
+        raise MeasureError("settle changes in the record, where it must stay high")
+    centres, deviation = slow_deviation(table)
+    return {"settle_ms": 1e3 * settle_time(centres, deviation, WINDOW)}
+
+
+def release(folder):
+    table = read_table(folder / "release.txt")
+    time = column(table, "time")
     falls = edges(time, column(table, "v(settle)"))
     if falls.size != 1:
         raise MeasureError(f"settle changes {falls.size} times in the record, not once")
-    release = falls[0]
-    if time[-1] - release < SETTLE_RECORD_AFTER:
-        raise MeasureError(f"the record ends {1e3 * (time[-1] - release):.1f} ms after the release, under {1e3 * SETTLE_RECORD_AFTER:g} ms")
+    if time[-1] - falls[0] < RELEASE_RECORD:
+        raise MeasureError(f"the record ends {1e3 * (time[-1] - falls[0]):.1f} ms after the release, under {1e3 * RELEASE_RECORD:g} ms")
     centres, deviation = slow_deviation(table)
-    step, drift = release_figures(centres, deviation, release, 1.0 / TONE_HZ)
-    return {"settle_ms": 1e3 * settle_time(centres, deviation, WINDOW), "release_ms": 1e3 * release,
-            "step_mv": 1e3 * step, "drift_mv": 1e3 * drift}
+    step, drift = release_figures(centres, deviation, falls[0], 1.0 / TONE_HZ)
+    return {"step_mv": 1e3 * step, "drift_mv": 1e3 * drift}
 
 
 def edges(time, signal):
@@ -442,7 +423,7 @@ def offset(folder):
     return {}
 
 
-BENCHES = {"offset": offset, "startup": startup, "overload": overload, "range": range_change,
+BENCHES = {"offset": offset, "startup": startup, "release": release, "overload": overload, "range": range_change,
            "tone": tone, "ac": ac, "noise": noise, "psrr": psrr, "power": power, "loop": loop}
 
 

@@ -1,24 +1,29 @@
 * ==============================================================================
-* offset.sp  Output offset and servo headroom at the operating point
+* offset.sp  Output offset of the free channel
 * ==============================================================================
 
 .include benches/fixture.sp
+.param settle_start = 1
+.param settle_stop  = 10u
 
-xchannel vdd 0 in vref vpr iref lfp settle ovl under out out out out
-+ vint sum vlp replica channel_loops
+* This deck resolves currents to 1e-14 A, its operating point included. At
+* 1e-16 A the free channel took sub-microsecond steps throughout.
+.options abstol=1e-14
 
-.include benches/hold.sp
+xchannel vdd 0 in vref vpr iref lfp settle ovl under out out out out vint channel_loops
 
+* The operating point is solved with settle high; settle then falls and the
+* free channel runs for 1 ms before out less vref is read.
 .control
 set num_threads=1
-op
-let offset      = 1000 * (v(out) - v(vref))
-let vint_offset = 1000 * (v(vint) - v(vref))
-let vlp_offset  = 1000 * (v(vlp) - v(vref))
-let vint_margin = 150 - abs(vint_offset)
+save v(out) v(vref) v(vint) v(xchannel.vlp)
+tran 5u 1m 0 5u
+meas tran out_v  avg v(out)          from=0.9m to=1m
+meas tran vref_v avg v(vref)         from=0.9m to=1m
+meas tran vlp_v  avg v(xchannel.vlp) from=0.9m to=1m
+let offset = 1000 * (out_v - vref_v)
+let vlp_offset = 1000 * (vlp_v - vref_v)
 echo "offset_mv = $&offset"
-echo "vint_offset_mv = $&vint_offset"
 echo "vlp_offset_mv = $&vlp_offset"
-echo "vint_margin_mv = $&vint_margin"
 .endc
 .end

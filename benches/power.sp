@@ -4,10 +4,15 @@
 
 .include benches/fixture.sp
 
-xchannel vdd 0 in vref vpr iref lfp settle ovl under out out out out
-+ vint sum vlp replica channel_loops
+.param settle_start = 1
+.param settle_stop  = 10u
 
-.include benches/hold.sp
+* This deck resolves currents to 1e-14 A, its operating point included. At
+* 1e-16 A the free channel took sub-microsecond steps throughout.
+.options abstol=1e-14
+
+xchannel vdd 0 in vref vpr iref lfp settle ovl under out out out out vint channel_loops
+
 
 * The idle current is taken from a transient, because a failed operating point would pass unseen.
 .control

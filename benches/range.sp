@@ -1,29 +1,32 @@
 * ==============================================================================
-* range.sp  Range change while the tone runs
+* range.sp  Recovery after a range change while the tone runs
 * ==============================================================================
 
 .include benches/fixture.sp
-.param supply_start      = 0
 .param settle_start      = 1
-.param settle_stop       = 20m
+.param settle_stop       = 10u
 .param tone_amplitude    = 100u
-.param settle_again      = 24m
+.param settle_again      = 4m
 .param lfp_toggle        = 1
-.param lfp_toggle_time   = 25m
-.param settle_again_stop = 30m
+.param lfp_toggle_time   = 5m
+.param settle_again_stop = 1
 
-.options reltol=1e-4
+* This deck resolves currents to 1e-14 A, its operating point included. At
+* 1e-16 A the free channel took sub-microsecond steps throughout.
+.options abstol=1e-14 reltol=1e-4
 
 xchannel vdd 0 in vref vpr iref lfp settle ovl under out channel
 
-* Settle is raised 1 ms before the range changes and held 5 ms after it, as the
-* control logic sequences a change. The channel starts from power-up.
+* The control logic holds settle for 1.32 s around a range change, which would
+* take this record past its CPU budget. The bench runs the first 25 ms of that
+* settle, where the channel recovers; the channel model's range record carries
+* the release at the end of the count.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(vref) v(lfp)
-tran 5u 40m 0 2u
+tran 5u 30m 0 5u
 wrdata range.txt v(out) v(vref) v(lfp)
 .endc
 .end

@@ -1,26 +1,28 @@
 * ==============================================================================
-* startup.sp  Power-up, settle for the power-on count, release
+* startup.sp  Power-up with settle high to the output's window
 * ==============================================================================
 
 .include benches/fixture.sp
 .param supply_start   = 0
 .param settle_start   = 1
-.param settle_stop    = 20m
+.param settle_stop    = 1
 .param tone_amplitude = 100u
 
-.options reltol=1e-4
+* The power-up ramp switches fast nodes while the supply rises, so the step is
+* bounded and the tolerances are those of an ordinary transient.
+.options reltol=1e-4 abstol=1e-12 gmin=1e-12
 
 xchannel vdd 0 in vref vpr iref lfp settle ovl under out channel
 
 * No operating point is solved: at zero time every source is at 0 V, and the
 * supply, reference, vpr and iref ramp up in 10 us with settle driven high, as the
-* control logic holds it for the power-on count.
+* control logic holds it for its power-on count.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(vref) v(settle)
-tran 5u 30m 0 2u
+tran 5u 60m 0 2u
 wrdata startup.txt v(out) v(vref) v(settle)
 .endc
 .end

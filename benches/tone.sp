@@ -5,11 +5,17 @@
 .include benches/fixture.sp
 .param tone_amplitude   = 100u
 .param square_amplitude = 25m
+.param settle_start     = 1
+.param settle_stop      = 10u
 
-xchannel vdd 0 in vref vpr iref lfp settle ovl under out out out out
-+ vint sum vlp replica channel_loops
+* This deck resolves currents to 1e-14 A, its operating point included. At
+* 1e-16 A the free channel took sub-microsecond steps throughout.
+.options abstol=1e-14
 
-.include benches/hold.sp
+xchannel vdd 0 in vref vpr iref lfp settle ovl under out out out out vint channel_loops
+
+* The operating point is solved with settle high, and settle falls through its
+* driver 10 us into the record, so the free channel is measured.
 
 .control
 set num_threads=1

@@ -7,26 +7,23 @@
 * ------------------------------------------------------------------------------
 * gain_return feeds R2, servo_sense feeds the servo stack and buffer_feedback is
 * the buffer's inverting input. The channel below ties all three to out, and the
-* loop-gain benches break one of them at a time. The servo's state nodes vint,
-* sum, vlp and replica are pins too, so that a bench can hold them for its
-* operating point.
+* loop-gain benches break one of them at a time. vint is a pin too, so that a
+* small-signal bench can hold it at its settle level.
 .subckt channel_loops vdd vss in vref vpr iref lfp settle ovl under out
-+ gain_return servo_sense buffer_feedback vint sum vlp replica
++ gain_return servo_sense buffer_feedback vint
 
 xbias     vdd vss iref vref lfp ipreamp ibuffer iservo ioverload vset     bias
 xpreamp   vdd vss in vref gain_return vo1 vlp vref lfp ipreamp            preamp
 xbuffer   vdd vss vo1 buffer_feedback out ibuffer                         buffer
-xservo    vdd vss servo_sense vref vpr vset settle ovl vint sum vlp iservo replica servo
+xservo    vdd vss servo_sense vref vpr settle ovl lfp vint vlp iservo servo
 xoverload vdd vss out vref ovl under ioverload                            overload
 
-* wire loads, estimates before layout
-cwire_in        in        vss  20f
+* Wire loads between blocks, estimates. The preamp's own wiring, the input's
+* too, comes from its extracted layout.
 cwire_vref      vref      vss  60f
 cwire_vo1       vo1       vss  40f
 cwire_out       out       vss  60f
 cwire_vint      vint      vss  20f
-cwire_sum       sum       vss  10f
-cwire_replica   replica   vss  10f
 cwire_vlp       vlp       vss  20f
 cwire_vset      vset      vss  20f
 cwire_ipreamp   ipreamp   vss  15f
@@ -44,5 +41,5 @@ cwire_feedback  buffer_feedback vss 10f
 * ------------------------------------------------------------------------------
 .subckt channel vdd vss in vref vpr iref lfp settle ovl under out
 xloops vdd vss in vref vpr iref lfp settle ovl under out out out out
-+ vint sum vlp replica channel_loops
++ vint channel_loops
 .ends channel

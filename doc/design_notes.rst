@@ -85,6 +85,41 @@ The preamplifier notes are listed below in the order they were met.
        and lifts `bias_n` through a follower until `bias_n` is up (M38 to M41). With the changes of P9 and
        without it, the tone, ac, noise and psrr benches found no state at ss_cold and ff_hot_low in the whole
        run. With it, tone gives 44.12 dB at ss_cold and 43.76 dB at ff_hot_low (`tone`, schematic).
+   * - P11
+     - Gain near zero after the injection tail was doubled to 10 uA (preamp block run at tt).
+     - The fold sinks carried 9.5 uA, the sum of the input pair's 5 uA, the injection pair's 2.5 uA and the
+       cascode branch's 2 uA, so the folding nodes starved.
+     - Fold sinks of 72/36 um, 12 uA each.
+   * - P12
+     - The injection tail cascode M21 sits 51 mV in triode at ss_cold with the first sizes and 79 mV after the
+       tail was doubled (preamp block run).
+     - A 0.45 V injection gate, 0.34 V of source-gate voltage, the degeneration drop and two saturated devices
+       exceed 1.08 V.
+     - Injection devices of W/L 720 recover about 45 mV. Open: block supply rejection at ss_cold falls to
+       42 dB at -18 mV of standing input.
+   * - P13
+     - A steering sweep with the input on `vref` stopped short of 4.6 uA at ff_hot.
+     - The fold cascode starved, `fold_left` rose and M22 entered triode.
+     - Steering is measured with the injection drains held at their balanced levels. At +46 mV of standing input
+       the pair balances the folding nodes with `vlp` 142 mV under its reference at ff_hot.
+   * - P14
+     - Preamp noise rose from 13.3 to 20.0 uV^2 at tt when the injection tail was doubled (block `.noise`).
+     - Flicker of the injection devices, the 4/0.13 um range switches, the narrow R3 and R4 under 5 uA, and
+       of M1 through the tail imbalance.
+     - Injection devices of 180 um^2, switches of 15/0.5 um, 4 um wide R3 and R4, M1 of 64/16 um, and R1 halved
+       to 2.5 kOhm with R2 at 400 kOhm. The block gives 13.5 uV^2 at tt and 15.6 uV^2 at ff_hot_low, and
+       16.4 and 18.1 uV^2 with the bias block.
+   * - P15
+     - With the sinks and the `bias_n` unit both at L of 48 um the start-up stayed on at ss_cold in the
+       field-potential band, and with the sinks alone at 48 um they ran 8 to 10 % high.
+     - Length changes the mirror ratio at these current densities.
+     - All sinks keep L of 36 um.
+   * - P16
+     - RC filters on the bias gate lines were not used.
+     - M16 and M20 have about 5100 um^2 of gate, which at ff_hot draws about 2 nA (kit gate current scaled, not
+       simulated), so a series rhigh must stay under about 1 MOhm and a corner under 10 Hz needs nanofarads.
+     - None. The bias block's current noise remains 2.9 uV^2 at tt.
+
 
 3 Bias and buffer
 =================
@@ -289,12 +324,58 @@ The notes of the servo and the overload comparator are listed below.
        near 0.52 V, `cascode_p` is pulled to 36 mV and both folding nodes stay under 0.15 V (block run at
        tt, the current into `vo1` stays negative over 0.2 V either side of the input). This is also the
        likely cause of the benches' missing states in that band at tt and ss_cold.
-     - Open. With M38 lengthened from 10 to 40 um and M39 widened from 1 to 4 um, in the schematic and the
+     - With M38 lengthened from 10 to 40 um and M39 widened from 1 to 4 um, in the schematic and the
        layout, the `startup` node sat at 8 to 230 mV at a sixteenth of the bias over the four corners, full
        band was unchanged (preamp block runs), the drawn preamp passed its own sign-off, and the `ac` bench gave
        261 Hz in the field-potential band at tt and the `power` bench 6.9 uW there. In the same whole run the
-       `tone` bench lost its held state at ff_hot_low, a row met before, so the change was taken back and
-       waits for the free-channel benches (`.ci/run` on a clean clone).
+       `tone` bench lost its held state at ff_hot_low, a row met before, so the change was taken back then.
+       It is restored now that the benches judge the free channel. The node releases at every corner but
+       ss_cold in the field-potential band, where it rests at 0.25 V with the currents within 2 % (preamp
+       block runs).
+   * - S19
+     - A fifth servo, built to the revised plan with a PMOS follower and NMOS-follower low-pass gates, latched
+       with `out` at its upper rail in the settle-mode operating point at every corner (scratch runs).
+     - The injection gate leaks 5 to 100 pA into `vlp`. A pseudo-resistor stack whose gates follow one of its
+       ends saturates at the current of the device at that end, 10 to 70 pA at these levels, so `vlp` floated
+       up on the gate current and the servo could not pull it down.
+     - The low-pass became twelve NMOS of 0.15/40 um whose gates sit a PMOS follower's source-gate voltage above
+       `vlp`. As `vlp` rises above the follower output, every device turns on harder, so the stack carries the
+       gate current with a drop of 15 to 40 mV and cannot latch. The PMOS follower's threshold tracks the NMOS
+       stack's, and R_lp stays near 5e8 to 7e8 Ohm at the four corners.
+   * - S20
+     - The settle-mode operating point failed at ss_cold and ff_hot_low with the `R_p` stack's gates on `drive`
+       (scratch runs), and solved at every corner with the stack removed.
+     - The three inner nodes of the stack rest on femtoamperes with its gates on its channel.
+     - In settle the stack's gates are pulled to `vss` as well as being shorted by the switch, so its inner
+       nodes have a DC path. They return to `drive` in normal mode.
+   * - S21
+     - With the gain resistor returned to `vref`, small-signal benches that held `vint` at its settle level found
+       `out` 0.1 to 0.45 V from `vref` in their second operating point (scratch `ac` runs).
+     - The gain resistor's current moved `vref` through its 10 kOhm feed, and with `vint` held that closed a
+       positive DC loop of gain about 7 through the injection pair.
+     - The gain resistor returns to `level`, a PMOS and NMOS follower pair from `vref` that draws nothing from
+       it, and the hold is taken against `vref`.
+   * - S22
+     - The held second operating point of the small-signal benches still falls back to ngspice's transient
+       operating point at tt and ff_hot, and with settle high and `vint` held it fails too (scratch `ac` runs),
+       while the same channel without the hold solves at every corner.
+     - Not found. `itl1` of 1000, more gmin and source steps, and a shunt of 1e16 Ohm on every node did not
+       help.
+     - Open. Each bench stops on the fallback, so those rows give no figure there.
+   * - S23
+     - The difference amplifier of the plan, with NMOS inputs and the gain resistor returned to a replica of
+       the follower chain, left `drive` under its input pair's floor at ff_hot (scratch runs).
+     - With a 0.2 to 0.24 V chain shift the replica level lay 0.25 V above `vref`, and the injection gate's drop
+       across a threshold-tracking low-pass pulls the follower down by up to 0.12 V at ff_hot.
+     - NMOS inputs of 10/8 um, a PMOS mirror, a single NMOS follower of 0.3/2 um on `vint`, and the gain
+       resistor on a level near `vref`. The settle-mode offset with +20 mV of electrode offset is 0.8, -8.1,
+       20.9 and 17.1 mV at tt, ss_cold, ff_hot and ff_hot_low (scratch operating points).
+   * - S24
+     - No deadband stage was built for power-up.
+     - `C_lp` and `C_int` return to `vref`, which rises with the supply, so both nodes start near their levels
+       and only the loop's own settling remains.
+     - None. The `startup` bench judges it.
+
 
 5 Simulation
 ============
@@ -419,6 +500,11 @@ The notes of the drawn preamplifier, made with `make layout` and checked with
      - Wrong finger widths, seven fingers for 90 um in 12.
      - Integer division in Tcl.
      - Division in floating point.
+   * - D6
+     - The block widened to 400 um when M1 of 64/16 um was placed as its own segment in the tail row.
+     - A long device in a row of short ones.
+     - M1 moved to the loads row. The area is 77,691 um^2.
+
 
 7 Crossings
 ===========
@@ -539,3 +625,15 @@ the `logic`, `flow` and `model` benches while they were built (`signoff sim`, on
      - Not found.
      - The input bias current is constant, so the model does not show the gate current switching on at
        power-up. Open.
+   * - K9
+     - The logic bench released the power-on settle 15 cycles early and read its overload timer short.
+     - The bridge from the analog clock passed an unknown level inside each 5 ns edge, and Icarus counted
+       0 to x and x to 1 as two rising edges.
+     - The clock is a digital oscillator. The whole 4.02 s sequence with the 1.32 s counts then runs in about
+       65 s of CPU, and all 30 checks pass around the model.
+   * - K10
+     - ngspice prints an rhigh `vmax` warning in every channel run.
+     - The kit's rhigh passes its body to the r3_cmc control terminal, whose model warns when |V(i1,c)| passes
+       `vmax`, 9.9e9 V by default. Only discarded Newton trials reach that. The count moved with the
+       convergence path and stayed with the body on `vdd`.
+     - None. The body on `vss`, the substrate, is correct.

@@ -16,6 +16,7 @@ electrical vdd, vss, in, vref, vpr, iref, lfp, settle, ovl, under, out;
 electrical stage;        // preamp output vo1, less vref
 electrical bottom;       // bottom plate of C_lfp
 electrical buffered;     // buffer output, less vref
+electrical integrator;   // servo integrator vint, from its level at rest
 electrical servo;        // injection gate vlp, less vref
 electrical noise;        // input-referred noise voltage
 electrical high_state;   // ovl comparator, 0 to 1
@@ -24,50 +25,62 @@ electrical low_state;    // under comparator, 0 to 1
 // ------------------------------------------------------------------------------
 // Parameters
 // ------------------------------------------------------------------------------
-// The defaults are the block fit at ff_hot_low (ff, 1.08 V, 70 C), the one CI
-// corner where the field-potential band of the preamp balances.
+// The defaults are the block fit at ff_hot_low (ff, 1.08 V, 70 C).
 
 // preamp
-parameter real feedback_ratio                  = 6.167e-3   from (0:1);   // V/V, R1 / (R1 + R2)
-parameter real divider_resistance              = 9.508e5    from (0:inf); // Ohm, R1 + R2, out to vref
-parameter real transconductance_full           = 1.235e-4   from (0:inf); // S, input pair at its centre
-parameter real transconductance_lfp            = 8.105e-6   from (0:inf); // S
-parameter real pair_limit_full                 = 1.099e-5   from (0:inf); // A, input pair, tanh limit
-parameter real pair_limit_lfp                  = 1.056e-6   from (0:inf); // A
-parameter real output_current_full             = 4.276e-6   from (0:inf); // A, largest vo1 current
-parameter real output_current_lfp              = 6.047e-7   from (0:inf); // A
-parameter real output_knee_full                = 6.5        from [1:inf); // sharpness of that limit
+parameter real feedback_ratio                  = 6.119e-3   from (0:1);   // V/V, R1 / (R1 + R2)
+parameter real divider_resistance              = 4.746e5    from (0:inf); // Ohm, R1 + R2, out to vref
+parameter real transconductance_full           = 1.219e-4   from (0:inf); // S, input pair at its centre
+parameter real transconductance_lfp            = 7.953e-6   from (0:inf); // S
+parameter real pair_limit_full                 = 1.097e-5   from (0:inf); // A, input pair, tanh limit
+parameter real pair_limit_lfp                  = 1.108e-6   from (0:inf); // A
+parameter real output_current_full             = 4.175e-6   from (0:inf); // A, largest vo1 current
+parameter real output_current_lfp              = 3.291e-7   from (0:inf); // A
+parameter real output_knee_full                = 5.8        from [1:inf); // sharpness of that limit
 parameter real output_knee_lfp                 = 2.875      from [1:inf);
-parameter real input_offset_full               = -2.018e-3;               // V, in less vref at balance
-parameter real input_offset_lfp                = -0.01332;                // V
-parameter real input_bias_full                 = -1.856e-10;              // A, gate current into in
-parameter real input_bias_lfp                  = 1.734e-10;               // A
+parameter real input_offset_full               = -2.556e-3;               // V, in less vref at balance
+parameter real input_offset_lfp                = -9.683e-3;               // V
+parameter real input_bias_full                 = -1.849e-10;              // A, gate current into in
+parameter real input_bias_lfp                  = 1.156e-10;               // A
 parameter real input_capacitance               = 1.981e-13  from [0:inf); // F, in to vref
-parameter real output_conductance_full         = 1.894e-8   from (0:inf); // S at vo1
-parameter real output_conductance_lfp          = 1.554e-8   from (0:inf); // S
-parameter real capacitance_band                = 1.409e-11  from (0:inf); // F, C_band at vo1
-parameter real capacitance_lfp                 = 2.343e-11  from [0:inf); // F, C_lfp added by lfp
+parameter real output_conductance_full         = 1.932e-8   from (0:inf); // S at vo1
+parameter real output_conductance_lfp          = 5.616e-9   from (0:inf); // S
+parameter real capacitance_band                = 1.41e-11   from (0:inf); // F, C_band at vo1
+parameter real capacitance_lfp                 = 2.28e-11   from [0:inf); // F, C_lfp added by lfp
 
 // buffer
 parameter real buffer_gain                     = 1.001      from (0:inf); // V/V
-parameter real buffer_bandwidth_full           = 1.988e6    from (0:inf); // Hz
-parameter real buffer_bandwidth_lfp            = 6.754e5    from (0:inf); // Hz
-parameter real output_low                      = 0.01003    from [0:inf); // V above vss
-parameter real output_high                     = 1.058      from (0:inf); // V above vss
+parameter real buffer_bandwidth_full           = 1.941e6    from (0:inf); // Hz
+parameter real buffer_bandwidth_lfp            = 6.307e5    from (0:inf); // Hz
+parameter real output_low                      = 0.01098    from [0:inf); // V above vss
+parameter real output_high                     = 1.045      from (0:inf); // V above vss
 parameter real output_resistance               = 201.5      from (0:inf); // Ohm
 
 // servo
-parameter real injection_transconductance_full = 2.306e-5   from (0:inf); // S, injection pair at its centre
-parameter real injection_transconductance_lfp  = 1.447e-6   from (0:inf); // S
-parameter real injection_limit_full            = 5.329e-6   from (0:inf); // A, injection pair, tanh limit
-parameter real injection_limit_lfp             = 4.72e-7    from (0:inf); // A
-parameter real servo_unity                     = 5.303e-3   from (0:inf); // Hz, vlp per out, settle low
-parameter real servo_gain                      = 20.7       from (0:inf); // V/V, at DC, settle low
-parameter real settle_unity_full               = 49.66      from (0:inf); // Hz, settle high
-parameter real settle_gain_full                = 44.58      from (0:inf); // V/V
-parameter real settle_unity_lfp                = 2.136      from (0:inf); // Hz
-parameter real settle_gain_lfp                 = 44.27      from (0:inf); // V/V
-parameter real hold_unity                      = 1.22e-3    from (0:inf); // Hz, ovl high, settle low
+parameter real injection_transconductance_full = 2.892e-5   from (0:inf); // S, injection pair at its centre
+parameter real injection_transconductance_lfp  = 1.725e-6   from (0:inf); // S
+parameter real injection_limit_full            = 1.395e-5   from (0:inf); // A, injection pair, tanh limit
+parameter real injection_limit_lfp             = 1.127e-6   from (0:inf); // A
+parameter real servo_gain_full                 = 2.111      from (0:inf); // V/V, out to vint at DC, settle low
+parameter real servo_gain_lfp                  = 5.507      from (0:inf); // V/V
+parameter real servo_corner_full               = 7.202e-3   from (0:inf); // Hz, R_p C_int with the leakage at vint
+parameter real servo_corner_lfp                = 8.156e-3   from (0:inf); // Hz
+parameter real hold_gain_full                  = 0.9132     from (0:inf); // V/V, ovl high, settle low
+parameter real hold_gain_lfp                   = 4.232      from (0:inf); // V/V
+parameter real hold_corner_full                = 5.752e-3   from (0:inf); // Hz
+parameter real hold_corner_lfp                 = 6.709e-3   from (0:inf); // Hz
+parameter real settle_gain_full                = 5.785      from (0:inf); // V/V, settle high
+parameter real settle_gain_lfp                 = 9.814      from (0:inf); // V/V
+parameter real settle_corner_full              = 1487       from (0:inf); // Hz, amplifier and switch into C_int
+parameter real settle_corner_lfp               = 910.3      from (0:inf); // Hz
+parameter real follower_gain_full              = 0.6994     from (0:inf); // V/V, vint to vlp at DC, gate loaded
+parameter real follower_gain_lfp               = 0.5432     from (0:inf); // V/V
+parameter real lowpass_corner_full             = 1.8        from (0:inf); // Hz, R_lp C_lp
+parameter real lowpass_corner_lfp              = 1.068      from (0:inf); // Hz
+parameter real servo_offset_full               = 0.02523;                 // V, out less vref with the servo at rest
+parameter real servo_offset_lfp                = -5.34e-3;                // V
+parameter real servo_level_full                = -0.1576;                 // V, vlp less vref at rest, vref nominal
+parameter real servo_level_lfp                 = -0.0933;                 // V
 
 // window comparators, thresholds from vref
 parameter real overload_set                    = 0.4075     from (0:inf); // V, ovl rises above
@@ -80,15 +93,15 @@ parameter real logic_resistance                = 1000       from (0:inf); // Ohm
 parameter real logic_width                     = 0.02       from (0:inf); // V, lfp and settle
 
 // noise, input-referred
-parameter real noise_white_full                = 6.767e-16  from [0:inf); // V^2/Hz
-parameter real noise_flicker_full              = 2.208e-11  from [0:inf); // V^2, density times f
-parameter real noise_white_lfp                 = 1.818e-13  from [0:inf); // V^2/Hz
-parameter real noise_flicker_lfp               = 1.194e-10  from [0:inf); // V^2
+parameter real noise_white_full                = 1.772e-15  from [0:inf); // V^2/Hz
+parameter real noise_flicker_full              = 2.989e-12  from [0:inf); // V^2, density times f
+parameter real noise_white_lfp                 = 2.09e-14   from [0:inf); // V^2/Hz
+parameter real noise_flicker_lfp               = 5.454e-12  from [0:inf); // V^2
 
 // supply and reference, input-referred
-parameter real rejection_db                    = 56.47;                   // dB
+parameter real rejection_db                    = 52.1;                    // dB
 parameter real supply_nominal                  = 1.08       from (0:inf); // V
-parameter real reference_gain                  = -0.01243;                // V/V, per V of vref
+parameter real reference_gain                  = -0.01348;                // V/V, per V of vref
 parameter real reference_nominal               = 0.45       from (0:inf); // V
 
 // pins
@@ -132,7 +145,9 @@ real supply, reference, range, settling, holding;
 real transconductance, pair_limit, output_current, output_knee, offset, bias, conductance, bandwidth;
 real injection_transconductance, injection_limit;
 real drive, pair_current, injection_current, level;
-real unity, leak, deviation;
+real servo_gain, servo_corner, hold_gain, hold_corner, settle_gain, settle_corner;
+real follower_gain, lowpass_corner, servo_offset, servo_level;
+real mode_gain, mode_corner, target, follower, deviation;
 real over_centre, over_half, under_centre, under_half;
 
 analog begin
@@ -155,6 +170,16 @@ analog begin
     injection_transconductance = injection_transconductance_full
                                + range * (injection_transconductance_lfp - injection_transconductance_full);
     injection_limit  = injection_limit_full + range * (injection_limit_lfp - injection_limit_full);
+    servo_gain       = servo_gain_full + range * (servo_gain_lfp - servo_gain_full);
+    servo_corner     = servo_corner_full + range * (servo_corner_lfp - servo_corner_full);
+    hold_gain        = hold_gain_full + range * (hold_gain_lfp - hold_gain_full);
+    hold_corner      = hold_corner_full + range * (hold_corner_lfp - hold_corner_full);
+    settle_gain      = settle_gain_full + range * (settle_gain_lfp - settle_gain_full);
+    settle_corner    = settle_corner_full + range * (settle_corner_lfp - settle_corner_full);
+    follower_gain    = follower_gain_full + range * (follower_gain_lfp - follower_gain_full);
+    lowpass_corner   = lowpass_corner_full + range * (lowpass_corner_lfp - lowpass_corner_full);
+    servo_offset     = servo_offset_full + range * (servo_offset_lfp - servo_offset_full);
+    servo_level      = servo_level_full + range * (servo_level_lfp - servo_level_full);
 
     // input pins
     I(in, vref)    <+ input_capacitance * ddt(V(in, vref));
@@ -198,20 +223,29 @@ analog begin
     // The divider returns its current into vref, which moves a driven reference.
     I(out, vref) <+ V(out, vref) / divider_resistance;
 
-    // servo: dx/dt = -2 pi (unity (out - vref) + leak x)
-    // A hold slows the servo without moving its DC balance, so that the
-    // operating point cannot rest in a held state.
-    unity = (1 - settling) * ((1 - holding) * servo_unity + holding * hold_unity)
-          + settling * (settle_unity_full + range * (settle_unity_lfp - settle_unity_full));
-    leak  = (1 - settling) * ((1 - holding) * servo_unity + holding * hold_unity) / servo_gain
-          + settling * (settle_unity_full / settle_gain_full
-                        + range * (settle_unity_lfp / settle_gain_lfp - settle_unity_full / settle_gain_full));
-    I(servo) <+ ddt(V(servo)) + `M_TWO_PI * (unity * V(out, vref) + leak * V(servo));
+    // servo: the difference amplifier drives vint through R_p, or through the
+    // switch in settle, and the follower's low-pass carries vint to vlp. Both
+    // are taken from the servo's rest, the channel's state with settle high.
+    //   d vint / dt = 2 pi f_c (-A (out - vref - offset) - vint)
+    //   d vlp / dt  = 2 pi f_lp (level + A_f vint - (1 - A_f) (vref - vref_0) - vlp)
+    // vint and vlp are taken from vref, where C_int and C_lp return. The
+    // follower works from vss, so below f_lp a move of vref reaches vlp too.
+    // The leakage at vint sets its own DC gain in each mode. A hold leaves only
+    // the stack's off current and that leakage, so vint keeps a DC level and
+    // the operating point cannot rest in a held state.
+    mode_gain   = (1 - settling) * ((1 - holding) * servo_gain + holding * hold_gain) + settling * settle_gain;
+    mode_corner = (1 - settling) * ((1 - holding) * servo_corner + holding * hold_corner) + settling * settle_corner;
 
-    // vlp held between the rails; the corner is sharp because the servo's own
-    // rates are down to 1e-4 per second.
-    I(servo) <+ 1e3 * (softplus(V(servo) - (supply - reference), 1e-3)
-                       - softplus(-reference - V(servo), 1e-3));
+    // The target is clipped where its image at vlp meets a rail, so that vint
+    // cannot wind up beyond what vlp can follow during an overload. Written as
+    // -A (out - vref - offset), it raised the compiled model's tone gain by
+    // 0.11 dB in AC and transient alike (OpenVAF), so keep this form.
+    target = clip(mode_gain * (servo_offset - V(out, vref)), (-reference - servo_level) / follower_gain,
+                  (supply - reference - servo_level) / follower_gain, 10e-3);
+    I(integrator) <+ ddt(V(integrator)) + `M_TWO_PI * mode_corner * (V(integrator) - target);
+
+    follower = servo_level + follower_gain * V(integrator) - (1 - follower_gain) * (reference - reference_nominal);
+    I(servo) <+ ddt(V(servo)) + `M_TWO_PI * lowpass_corner * (V(servo) - follower);
 
     // window comparators with hysteresis
     deviation    = V(out, vref);

@@ -126,33 +126,6 @@ def test_transient_operating_point_fails(tmp_path):
     assert measure.main(["tone", str(tmp_path)]) == 1
 
 
-def hold_log(balance):
-    return f"{measure.HOLD_MARK}\n{measure.BALANCE_MARK} {balance}\n"
-
-
-def test_transient_point_before_hold_is_passed(tmp_path):
-    (tmp_path / "run.log").write_text("Note: Transient op started\n" + hold_log("-2.5e-03"))
-    assert measure.main(["offset", str(tmp_path)]) == 0
-
-
-def test_transient_point_after_hold_fails(tmp_path):
-    (tmp_path / "run.log").write_text(hold_log("-2.5e-03") + "Note: Transient op started\n")
-    assert measure.main(["offset", str(tmp_path)]) == 1
-
-
-def test_unbalanced_settle_state_fails_both_signs(tmp_path):
-    for balance in ("5.5e-01", "-4.4e-01"):
-        (tmp_path / "run.log").write_text(hold_log(balance))
-        assert measure.main(["offset", str(tmp_path)]) == 1
-
-
-def test_missing_or_garbled_balance_fails(tmp_path):
-    (tmp_path / "run.log").write_text(measure.HOLD_MARK + "\n")
-    assert measure.main(["offset", str(tmp_path)]) == 1
-    (tmp_path / "run.log").write_text(hold_log("nan-ish"))
-    assert measure.main(["offset", str(tmp_path)]) == 1
-
-
 def test_missing_log_fails(tmp_path):
     assert measure.main(["offset", str(tmp_path)]) == 1
 
@@ -403,34 +376,45 @@ def test_release_without_room_fails():
         measure.release_figures(time, 0 * time, 20e-3, 1e-3)
 
 
-def startup_table(path, out_level, release=20e-3, stop=30e-3):
-    time = numpy.linspace(0, stop, 6001)
+def settle_table(path, name, out_level, release, stop):
+    time = numpy.linspace(0, stop, int(stop / 5e-6) + 1)
     settle = numpy.where(time < release, 1.2, 0.0)
     vref = numpy.full_like(time, 0.45)
     out = vref + out_level(time) + 0.016 * numpy.sin(2 * math.pi * 1e3 * time)
-    write_table(path / "startup.txt", ["time", "v(out)", "v(vref)", "v(settle)"], [time, out, vref, settle])
+    write_table(path / name, ["time", "v(out)", "v(vref)", "v(settle)"], [time, out, vref, settle])
     (path / "run.log").write_text("Doing analysis at TEMP = 27\n")
 
 
 def test_startup_bench_known(tmp_path):
-    startup_table(tmp_path, lambda time: 0.3 * numpy.exp(-time / 3e-3))
-    figures = measure.startup(tmp_path)
+    settle_table(tmp_path, "startup.txt", lambda time: 0.3 * numpy.exp(-time / 3e-3), 1.0, 60e-3)
     start = 3 * math.log(0.9 * (1 - math.exp(-1 / 3)) / 0.05)
-    assert figures["settle_ms"] == pytest.approx(start + 0.5, abs=0.15)
-    assert figures["release_ms"] == pytest.approx(20, abs=0.01)
-    assert abs(figures["step_mv"]) < 0.5
+    assert measure.startup(tmp_path)["settle_ms"] == pytest.approx(start + 0.5, abs=0.15)
 
 
-def test_startup_bench_without_release_fails(tmp_path):
-    startup_table(tmp_path, lambda time: 0 * time, release=40e-3)
+def test_startup_bench_with_settle_falling_fails(tmp_path):
+    settle_table(tmp_path, "startup.txt", lambda time: 0 * time, 40e-3, 60e-3)
     with pytest.raises(measure.MeasureError):
         measure.startup(tmp_path)
 
 
-def test_startup_bench_with_short_record_after_release_fails(tmp_path):
-    startup_table(tmp_path, lambda time: 0 * time, release=27e-3)
+def test_startup_bench_outside_window_at_end_fails(tmp_path):
+    settle_table(tmp_path, "startup.txt", lambda time: 0.08 + 0 * time, 1.0, 60e-3)
     with pytest.raises(measure.MeasureError):
         measure.startup(tmp_path)
+
+
+def test_release_bench_known_both_signs(tmp_path):
+    for sign in (1, -1):
+        settle_table(tmp_path, "release.txt", lambda time: sign * numpy.where(time < 2e-3, 0.0, 0.012 + 0.5 * (time - 2e-3)), 2e-3, 53e-3)
+        figures = measure.release(tmp_path)
+        assert figures["step_mv"] == pytest.approx(sign * 12.5, abs=0.3)
+        assert figures["drift_mv"] == pytest.approx(sign * 37.25, abs=0.3)
+
+
+def test_release_bench_with_short_record_fails(tmp_path):
+    settle_table(tmp_path, "release.txt", lambda time: 0 * time, 2e-3, 40e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.release(tmp_path)
 
 
 # ------------------------------------------------------------------------------

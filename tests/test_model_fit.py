@@ -50,27 +50,59 @@ def test_problems_found_and_kit_warnings_passed():
 # Responses
 # ------------------------------------------------------------------------------
 
-def integrator(frequency, gain, unity, sign=-1):
-    return sign * gain / (1 + 1j * frequency * gain / unity)
+def one_pole(frequency, gain, corner, sign=-1):
+    return sign * gain / (1 + 1j * frequency / corner)
 
 
-def test_servo_response_known():
-    frequency = numpy.logspace(-9, 3, 121)
-    gain, unity = fit.servo_response(frequency, integrator(frequency, 20.7, 5.3e-3))
-    assert gain == pytest.approx(20.7, rel=1e-3)
-    assert unity == pytest.approx(5.3e-3, rel=1e-3)
+SERVO_SWEEP = numpy.logspace(-6, 5, 111)
 
 
-def test_servo_response_ignores_later_pole():
-    frequency = numpy.logspace(-9, 3, 121)
-    response = integrator(frequency, 44.6, 49.7) / (1 + 1j * frequency / 5e3)
-    assert fit.servo_response(frequency, response)[1] == pytest.approx(49.7, rel=0.05)
+def test_pole_response_known():
+    gain, corner = fit.pole_response(SERVO_SWEEP, one_pole(SERVO_SWEEP, 0.98, 7.4e-4), -1)
+    assert gain == pytest.approx(0.98, rel=1e-3)
+    assert corner == pytest.approx(7.4e-4, rel=1e-3)
 
 
-def test_servo_response_of_wrong_sign_fails():
-    frequency = numpy.logspace(-9, 3, 121)
-    with pytest.raises(fit.FitError):
-        fit.servo_response(frequency, integrator(frequency, 20.7, 5.3e-3, sign=1))
+def test_pole_response_of_a_follower_low_pass():
+    gain, corner = fit.pole_response(SERVO_SWEEP, one_pole(SERVO_SWEEP, 0.874, 6.2, sign=1), 1)
+    assert gain == pytest.approx(0.874, rel=1e-3)
+    assert corner == pytest.approx(6.2, rel=1e-3)
+
+
+def test_pole_response_ignores_feedthrough_and_later_pole():
+    # the stack's capacitance passes 1.7e-5 of the drive at high frequency,
+    # which brings the phase back to its DC value above about 40 Hz
+    response = one_pole(SERVO_SWEEP, 0.98, 7.4e-4) - 1.7e-5
+    gain, corner = fit.pole_response(SERVO_SWEEP, response, -1)
+    assert gain == pytest.approx(0.98, rel=0.01)
+    assert corner == pytest.approx(7.4e-4, rel=0.05)
+    response = one_pole(SERVO_SWEEP, 9.1, 2.2e3) / (1 + 1j * SERVO_SWEEP / 2e5)
+    assert fit.pole_response(SERVO_SWEEP, response, -1)[1] == pytest.approx(2.2e3, rel=0.05)
+
+
+def test_pole_response_of_wrong_sign_fails():
+    with pytest.raises(fit.FitError, match="start flat"):
+        fit.pole_response(SERVO_SWEEP, one_pole(SERVO_SWEEP, 0.98, 7.4e-4, sign=1), -1)
+    with pytest.raises(fit.FitError, match="start flat"):
+        fit.pole_response(SERVO_SWEEP, one_pole(SERVO_SWEEP, 0.874, 6.2), 1)
+
+
+def test_pole_response_without_a_corner_fails():
+    flat = numpy.full(SERVO_SWEEP.size, -0.98 + 0j)
+    with pytest.raises(fit.FitError, match="integrator"):
+        fit.pole_response(SERVO_SWEEP, flat, -1)
+
+
+def test_pole_response_of_garbled_sweep_fails():
+    response = one_pole(SERVO_SWEEP, 0.98, 7.4e-4)
+    with pytest.raises(fit.FitError, match="one response a frequency"):
+        fit.pole_response(SERVO_SWEEP, response[:-1], -1)
+    garbled = response.copy()
+    garbled[50] = numpy.nan
+    with pytest.raises(fit.FitError, match="not finite"):
+        fit.pole_response(SERVO_SWEEP, garbled, -1)
+    with pytest.raises(fit.FitError, match="sign"):
+        fit.pole_response(SERVO_SWEEP, response, 0)
 
 
 def test_upper_edge_known():

@@ -81,31 +81,46 @@ def _sweep(frequency, response):
     return frequency, response
 
 
-def servo_response(frequency, response, tolerance_deg=5.0):
-    """DC gain and unity frequency of an inverting one-pole integrator, -A / (1 + j f A / f_unity).
+def _leading_run(mask, start=0):
+    """Indices of the first run of True in mask at or after start."""
+    found = numpy.flatnonzero(mask[start:])
+    if found.size == 0:
+        return numpy.array([], dtype=int)
+    first = start + int(found[0])
+    gaps = numpy.flatnonzero(~mask[first:])
+    last = first + int(gaps[0]) if gaps.size else mask.size
+    return numpy.arange(first, last)
 
-    The reciprocal of that response is -1/A - j f / f_unity, so the DC gain is
-    read where the phase is within tolerance of 180 deg, and the unity
-    frequency where the response is mostly integrator, between 135 and 45 deg.
-    Medians keep the sweep's ends, where the holding inductors or later poles
-    act, from moving either.
+
+def pole_response(frequency, response, sign, tolerance_deg=5.0):
+    """DC gain and corner of a one-pole low-pass, sign A / (1 + j f / f_c).
+
+    The reciprocal of A / (1 + j f / f_c) is 1/A + j f / (A f_c). The DC gain is
+    read over the run of points from the sweep's low end where the phase is
+    within tolerance of its DC value, and the corner over the next run where the
+    response is mostly integrator, 45 to 135 deg behind. Medians keep the
+    sweep's ends, where a hold, a later pole or feedthrough acts, from moving
+    either.
     """
+    if sign not in (1, -1):
+        raise FitError("the sign of a one-pole response is +1 or -1")
     frequency, response = _sweep(frequency, response)
-    phase = numpy.degrees(numpy.angle(response)) % 360
+    response = sign * response
+    phase = numpy.degrees(numpy.angle(response))
     reciprocal = 1 / response
 
-    flat = numpy.abs(phase - 180) < tolerance_deg
-    if not flat.any():
-        raise FitError("the response is nowhere inverting and flat, so it has no DC gain in the sweep")
-    gain = numpy.median(-1 / reciprocal[flat].real)
+    flat = _leading_run(numpy.abs(phase) < tolerance_deg)
+    if flat.size == 0 or flat[0] != 0:
+        raise FitError("the response does not start flat with the sign given, so it has no DC gain in the sweep")
+    gain = numpy.median(1 / reciprocal[flat].real)
 
-    integrating = (phase > 45) & (phase < 135)
-    if not integrating.any():
+    integrating = _leading_run((phase < -45) & (phase > -135), flat[-1] + 1)
+    if integrating.size == 0:
         raise FitError("the response never acts as an integrator in the sweep")
-    unity = numpy.median(-frequency[integrating] / reciprocal[integrating].imag)
+    unity = numpy.median(frequency[integrating] / reciprocal[integrating].imag)
     if not (gain > 0 and unity > 0):
-        raise FitError("the response is not that of an inverting integrator")
-    return float(gain), float(unity)
+        raise FitError("the response is not that of a one-pole low-pass")
+    return float(gain), float(unity / gain)
 
 
 def upper_edge(frequency, response, reference):

@@ -59,11 +59,11 @@ def run_folder(base, name):
     return folder
 
 
-def ngspice(base, deck, run, parameters=None, results=(), after=None, prepare=None):
+def ngspice(base, deck, run, parameters=None, results=(), prepare=None):
     """Runs one deck of benches/model in its own folder and returns (folder, results).
 
-    parameters override the deck's .param defaults; the last .param wins. Where
-    after is given, only the log that follows that line is checked for problems.
+    parameters override the deck's .param defaults; the last .param wins. Any
+    problem anywhere in the log, a bisection's trial included, fails the run.
     """
     folder = run_folder(base, run)
     if prepare:
@@ -85,12 +85,7 @@ def ngspice(base, deck, run, parameters=None, results=(), after=None, prepare=No
     text = log.read_text(errors="replace")
     if status != 0:
         raise BenchError(f"{run}: ngspice exited with {status}, see {log}")
-    checked = text
-    if after is not None:
-        if after not in text:
-            raise BenchError(f"{run}: the log lacks the line '{after}'")
-        checked = text[text.rindex(after):]
-    found = fit.problems(checked)
+    found = fit.problems(text)
     if found:
         raise BenchError(f"{run}: {found[0]} (and {len(found) - 1} more), see {log}")
     written = folder / "results.txt"
@@ -109,7 +104,8 @@ def table(folder, name):
 # Blocks
 # ------------------------------------------------------------------------------
 
-PREAMP_RESULTS = ("vlp_level", "channel_input", "vlp_balance_current", "input_offset", "balance_current",
+PREAMP_RESULTS = ("vlp_level", "channel_input", "vlp_balance_current", "gate_current", "gate_conductance",
+                  "gate_capacitance", "input_offset", "balance_current",
                   "input_real", "input_imag", "injection_real", "input_centre_real", "injection_centre_real",
                   "stage_conductance", "stage_capacitance", "feedback_ratio", "divider_resistance",
                   "input_capacitance", "input_bias_current", "reference_real", "supply_real", "supply_imag")
@@ -121,8 +117,7 @@ SLOPE_CEILING = 0.98
 
 
 def preamp(base, lfp):
-    folder, values = ngspice(base, "preamp_block.sp", f"preamp_lfp{lfp}", {"lfp": lfp}, PREAMP_RESULTS,
-                             after="balance searches done")
+    folder, values = ngspice(base, "preamp_block.sp", f"preamp_lfp{lfp}", {"lfp": lfp}, PREAMP_RESULTS)
     if abs(values["balance_current"]) > BALANCE_LIMIT:
         raise BenchError(f"preamp lfp={lfp}: no balance within 0.2 V of the input with vlp on vref, "
                          f"{values['balance_current']:.3g} A into vo1 at the end of the search")
@@ -172,21 +167,40 @@ def buffer(base, lfp, divider_resistance):
     return block
 
 
-SERVO_MODES = ("normal", "hold", "settle_full", "settle_lfp")
+SERVO_LEVELS = ("vint_level", "out_settle", "reference_settle", "out_offset", "reference_level")
 
 
-def servo(base, levels):
-    folder, values = ngspice(base, "servo_block.sp", "servo", levels, ("supply_real", "supply_imag"))
-    block = {"supply": complex(values["supply_real"], values["supply_imag"])}
-    for mode in SERVO_MODES:
-        response = table(folder, f"servo_{mode}.txt")
+def servo(base, levels, full, lfp):
+    """Servo stages in each mode and range, with the preamp's injection gate as the load on vlp.
+
+    Returns, for each range, the fits of out to vint (the amplifier and stack)
+    and of vint to vlp (the follower and low-pass), the supply path and noise.
+    """
+    block = {}
+    for name, preamp_block in (("full", full), ("lfp", lfp)):
+        if preamp_block["gate_capacitance"] < 0:
+            raise BenchError(f"servo, {name} band: the injection gate shows a negative capacitance")
+        parameters = {level: levels[name][level] for level in SERVO_LEVELS}
+        parameters.update(lfp=int(name == "lfp"), gate_level=preamp_block["vlp_level"] - REFERENCE_LEVEL,
+                          gate_current=preamp_block["gate_current"],
+                          gate_conductance=preamp_block["gate_conductance"],
+                          gate_capacitance=preamp_block["gate_capacitance"])
+        folder, values = ngspice(base, "servo_block.sp", f"servo_{name}", parameters, ("supply_real", "supply_imag"))
+        results = {"supply": complex(values["supply_real"], values["supply_imag"])}
         try:
-            block[mode] = fit.servo_response(measure.column(response, "frequency"), measure.column(response, "v(vlp)"))
+            for mode in ("normal", "hold", "settle"):
+                response = table(folder, f"servo_{mode}.txt")
+                frequency = measure.column(response, "frequency")
+                results[mode] = fit.pole_response(frequency, measure.column(response, "v(vint)"), -1)
+                if mode == "normal":
+                    results["lowpass"] = fit.pole_response(
+                        frequency, measure.column(response, "v(vlp)") / measure.column(response, "v(vint)"), 1)
         except fit.FitError as error:
-            raise BenchError(f"servo, {mode} mode: {error}") from None
-    noise = table(folder, "servo_noise.txt")
-    block["noise_frequency"] = measure.column(noise, "frequency")
-    block["noise_density"] = measure.column(noise, "onoise_spectrum")
+            raise BenchError(f"servo, {name} band: {error}") from None
+        noise = table(folder, "servo_noise.txt")
+        results["noise_frequency"] = measure.column(noise, "frequency")
+        results["noise_density"] = measure.column(noise, "onoise_spectrum")
+        block[name] = results
     return block
 
 
@@ -198,19 +212,29 @@ def overload(base):
     return values
 
 
-STATE_LEVELS = ("vint_level", "sum_level", "vlp_level", "replica_level", "out_offset", "reference_level")
+STATE_LEVELS = ("vint_level", "out_settle", "reference_settle", "vlp_settle")
+OFFSET_LIMIT = 0.1
 
 
 def channel(base):
-    """The transistor channel's 1 kHz gain, and the servo state levels that its benches hold."""
-    _, values = ngspice(base, "channel_gain.sp", "channel", None, ("gain_1k_db",) + STATE_LEVELS,
-                        after=measure.HOLD_MARK)
-    text = (base / "channel" / "channel_gain.log").read_text(errors="replace")
-    try:
-        measure.check_balance(text[text.rindex(measure.HOLD_MARK):])
-    except measure.MeasureError as error:
-        raise BenchError(f"channel: {error}") from None
-    return values["gain_1k_db"], {name: values[name] for name in STATE_LEVELS}
+    """The transistor channel's 1 kHz gain, and its servo states in both ranges.
+
+    Full band gives the settle state and the normal state held from it. The
+    field-potential band gives its settle state alone, which stands for both.
+    """
+    names = ("gain_1k_db", "out_offset", "reference_level") + STATE_LEVELS \
+        + tuple(f"{name}_lfp" for name in STATE_LEVELS)
+    _, values = ngspice(base, "channel_gain.sp", "channel", None, names)
+    levels = {"full": {name: values[name] for name in STATE_LEVELS + ("out_offset", "reference_level")},
+              "lfp": {name: values[f"{name}_lfp"] for name in STATE_LEVELS}}
+    levels["lfp"]["out_offset"] = levels["lfp"]["out_settle"]
+    levels["lfp"]["reference_level"] = levels["lfp"]["reference_settle"]
+    for name, state in levels.items():
+        for offset in ("out_settle", "out_offset"):
+            if abs(state[offset]) > OFFSET_LIMIT:
+                raise BenchError(f"channel, {name} band: out rests {state[offset]:+.3f} V from vref ({offset}), "
+                                 "so no balanced state was found")
+    return values["gain_1k_db"], levels
 
 
 # ------------------------------------------------------------------------------
@@ -231,10 +255,12 @@ PARAMETERS = (
     ("output_low", "V"), ("output_high", "V"), ("output_resistance", "Ohm"),
     ("injection_transconductance_full", "S"), ("injection_transconductance_lfp", "S"),
     ("injection_limit_full", "A"), ("injection_limit_lfp", "A"),
-    ("servo_unity", "Hz"), ("servo_gain", "V/V"),
-    ("settle_unity_full", "Hz"), ("settle_gain_full", "V/V"),
-    ("settle_unity_lfp", "Hz"), ("settle_gain_lfp", "V/V"),
-    ("hold_unity", "Hz"),
+    ("servo_gain_full", "V/V"), ("servo_gain_lfp", "V/V"), ("servo_corner_full", "Hz"), ("servo_corner_lfp", "Hz"),
+    ("hold_gain_full", "V/V"), ("hold_gain_lfp", "V/V"), ("hold_corner_full", "Hz"), ("hold_corner_lfp", "Hz"),
+    ("settle_gain_full", "V/V"), ("settle_gain_lfp", "V/V"), ("settle_corner_full", "Hz"), ("settle_corner_lfp", "Hz"),
+    ("follower_gain_full", "V/V"), ("follower_gain_lfp", "V/V"),
+    ("lowpass_corner_full", "Hz"), ("lowpass_corner_lfp", "Hz"),
+    ("servo_offset_full", "V"), ("servo_offset_lfp", "V"), ("servo_level_full", "V"), ("servo_level_lfp", "V"),
     ("overload_set", "V"), ("overload_clear", "V"), ("under_set", "V"), ("under_clear", "V"),
     ("noise_white_full", "V^2/Hz"), ("noise_flicker_full", "V^2"),
     ("noise_white_lfp", "V^2/Hz"), ("noise_flicker_lfp", "V^2"),
@@ -242,11 +268,11 @@ PARAMETERS = (
 )
 
 
-def parameters(supply, full, lfp, buffer_full, buffer_lfp, servo_block, window):
+def parameters(supply, full, lfp, buffer_full, buffer_lfp, servo_block, window, levels):
     """Model parameters from the block results, with the transistor blocks' own noise figure."""
-    if not numpy.array_equal(full["noise_frequency"], servo_block["noise_frequency"]) or \
-            not numpy.array_equal(lfp["noise_frequency"], servo_block["noise_frequency"]):
-        raise BenchError("the preamp and servo noise sweeps differ")
+    for name, block in (("full", full), ("lfp", lfp)):
+        if not numpy.array_equal(block["noise_frequency"], servo_block[name]["noise_frequency"]):
+            raise BenchError("the preamp and servo noise sweeps differ")
 
     values = {
         "feedback_ratio": full["feedback_ratio"],
@@ -264,7 +290,7 @@ def parameters(supply, full, lfp, buffer_full, buffer_lfp, servo_block, window):
         "overload_clear": window["overload_clear"],
         "under_set": -window["under_set"],
         "under_clear": -window["under_clear"],
-        "rejection_db": fit.rejection_db(full["input_current"], full["supply_current"], servo_block["supply"],
+        "rejection_db": fit.rejection_db(full["input_current"], full["supply_current"], servo_block["full"]["supply"],
                                          full["injection_ratio"]),
         "supply_nominal": supply,
         "reference_gain": full["reference_real"] / full["input_real"],
@@ -280,11 +306,16 @@ def parameters(supply, full, lfp, buffer_full, buffer_lfp, servo_block, window):
         values[f"output_conductance_{name}"] = block["stage_conductance"]
         values[f"injection_transconductance_{name}"] = block["injection_centre_real"]
         values[f"injection_limit_{name}"] = block["injection_limit"]
-    for mode, unity, gain in (("normal", "servo_unity", "servo_gain"),
-                              ("settle_full", "settle_unity_full", "settle_gain_full"),
-                              ("settle_lfp", "settle_unity_lfp", "settle_gain_lfp")):
-        values[gain], values[unity] = servo_block[mode]
-    values["hold_unity"] = servo_block["hold"][1]
+    for name in ("full", "lfp"):
+        for mode, prefix in (("normal", "servo"), ("hold", "hold"), ("settle", "settle")):
+            values[f"{prefix}_gain_{name}"], values[f"{prefix}_corner_{name}"] = servo_block[name][mode]
+        values[f"follower_gain_{name}"], values[f"lowpass_corner_{name}"] = servo_block[name]["lowpass"]
+
+        # The follower works from vss, so vlp less vref at rest is taken back to the nominal reference.
+        state = levels[name]
+        values[f"servo_offset_{name}"] = state["out_settle"]
+        values[f"servo_level_{name}"] = state["vlp_settle"] - state["reference_settle"] \
+            + (1 - values[f"follower_gain_{name}"]) * (state["reference_settle"] - REFERENCE_LEVEL)
     if values["capacitance_lfp"] <= 0:
         raise BenchError("the field-potential range adds no capacitance at vo1")
     if full["injection_ratio"] <= 0 or lfp["injection_ratio"] <= 0:
@@ -292,7 +323,8 @@ def parameters(supply, full, lfp, buffer_full, buffer_lfp, servo_block, window):
 
     block_noise = {}
     for name, block in (("full", full), ("lfp", lfp)):
-        density = fit.input_noise(block["noise_density"], servo_block["noise_density"], block["injection_ratio"])
+        density = fit.input_noise(block["noise_density"], servo_block[name]["noise_density"],
+                                  block["injection_ratio"])
         values[f"noise_white_{name}"], values[f"noise_flicker_{name}"] = \
             fit.noise_terms(block["noise_frequency"], density, *BAND)
         block_noise[name] = measure.integrated_noise(block["noise_frequency"], density, *BAND)
@@ -330,11 +362,12 @@ def model(base, values):
     lfp = table(folder, "model_ac_lfp.txt")
     noise = table(folder, "model_noise.txt")
     low, high_full = measure.band_edges(measure.column(full, "frequency"), measure.column(full, "v(out)"))
-    _, high_lfp = measure.band_edges(measure.column(lfp, "frequency"), measure.column(lfp, "v(out)"))
+    low_lfp, high_lfp = measure.band_edges(measure.column(lfp, "frequency"), measure.column(lfp, "v(out)"))
     return {
         "gain_1k_db": results["gain_1k_db"],
         "offset_mv": 1e3 * results["balance"],
         "f_low_hz": low,
+        "f_low_lfp_hz": low_lfp,
         "f_high_full_hz": high_full,
         "f_high_lfp_hz": high_lfp,
         "noise_uv": 1e6 * measure.integrated_noise(measure.column(noise, "frequency"),
@@ -351,9 +384,9 @@ def main():
         buffer_full = buffer(base, 0, full["divider_resistance"])
         buffer_lfp = buffer(base, 1, full["divider_resistance"])
         transistor_gain, levels = channel(base)
-        servo_block = servo(base, levels)
+        servo_block = servo(base, levels, full, lfp)
         window = overload(base)
-        values, block_noise = parameters(supply, full, lfp, buffer_full, buffer_lfp, servo_block, window)
+        values, block_noise = parameters(supply, full, lfp, buffer_full, buffer_lfp, servo_block, window, levels)
         figures = model(base, values)
         error = fit.gain_error_db(figures["gain_1k_db"], transistor_gain)
     except (BenchError, fit.FitError, measure.MeasureError) as problem:

@@ -47,8 +47,8 @@ set wr_vecnames
 * Two balances, each with no current into vo1
 * ------------------------------------------------------------------------------
 * The search vectors are made before the first analysis, so that they live in
-* the constant plot. A trial may end in ngspice's transient operating point, so
-* each balance is solved again after the searches and checked there.
+* the constant plot. Each balance is solved again after the searches, and the
+* figures below start from that solution.
 let level         = 0
 let channel_vlp   = 0
 let channel_found = 0
@@ -95,7 +95,6 @@ end
 let preamp_input = level
 let sweep_low    = preamp_input - 0.2
 let sweep_high   = preamp_input + 0.2
-echo "balance searches done"
 
 op
 let balance = i(vhold)
@@ -111,9 +110,11 @@ op
 let balance = i(vhold)
 let absolute = channel_vlp - vlp_bottom
 let channel_input = v(in) - v(vref)
+let gate_current = -i(vlp)
 echo "result vlp_level $&absolute" >> results.txt
 echo "result channel_input $&channel_input" >> results.txt
 echo "result vlp_balance_current $&balance" >> results.txt
+echo "result gate_current $&gate_current" >> results.txt
 if abs(balance) < 1e-9
   let channel_found = 1
 end
@@ -138,6 +139,13 @@ alter vlp acmag = 1
 ac lin 1 1k 1k
 let injection_real = real(i(vhold))
 echo "result injection_real $&injection_real" >> results.txt
+
+* injection gate admittance, the load on R_lp, in its band
+ac lin 1 1 1
+let gate_conductance = -real(i(vlp))
+let gate_capacitance = -imag(i(vlp)) / (2 * pi)
+echo "result gate_conductance $&gate_conductance" >> results.txt
+echo "result gate_capacitance $&gate_capacitance" >> results.txt
 alter vlp acmag = 0
 
 * admittance of vo1

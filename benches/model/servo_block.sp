@@ -5,18 +5,27 @@
 .include header.spice
 .include cells.spice
 
-.param lfp             = 0
-.param reference_level = 0.45
-.param vint_level      = 0.34
-.param vlp_level       = 0.34
-.param sum_level       = 0.45
-.param replica_level   = 0.45
-.param vpr_level       = 0.66
-.param out_offset      = 0
+* The channel benches' options, so that the solver's own conductances stay far
+* under the leakage at vint.
+.options abstol=1e-16 gmin=1e-18
+
+.param lfp              = 0
+.param vint_level       = 0.9
+.param out_settle       = 0
+.param reference_settle = 0.45
+.param out_offset       = 0
+.param reference_level  = 0.45
+.param gate_level       = -0.1
+.param gate_current     = 0
+.param gate_conductance = 0
+.param gate_capacitance = 0
+.param vpr_level        = 0.66
 
 * ------------------------------------------------------------------------------
 * Bias and servo between ideal sources
 * ------------------------------------------------------------------------------
+* out and vref take the channel's levels of each mode, since the stack's
+* small-signal resistance turns on millivolts across it.
 vsupply     vdd    0    dc {vdd} ac 0
 vreference  vref   0    dc {reference_level}
 iref_source vdd    iref dc 1u
@@ -27,51 +36,61 @@ vvpr        vpr    0    dc {vpr_level}
 vsinks      sinks  0    dc {vdd - 0.4}
 xbias vdd 0 iref vref lfp sinks sinks iservo sinks vset bias
 
-vout out vref dc {out_offset} ac 1
-xservo vdd 0 out vref vpr vset settle ovl vint sum vlp iservo replica servo
+vout  out vref dc {out_offset} ac 1
+xservo vdd 0 out vref vpr settle ovl lfp vint vlp iservo servo
 
 * ------------------------------------------------------------------------------
-* State nodes held through 1e22 H
+* Injection gate of the preamp, linearised at the channel's balance
 * ------------------------------------------------------------------------------
-* The stacks' small-signal resistance turns on millivolts across them, so out,
-* vref and the state nodes all take the levels of the channel benches.
-* The state nodes rest on femtoampere currents and have no operating point of
-* their own. Each is held at the level that the channel benches hold it at
-* through 1e22 H, a short at DC and over 6e13 Ohm at the lowest swept
-* frequency, 1e-9 Hz, where the pseudo-resistor stacks stay under 1e13 Ohm.
-vhold_vint    hold_vint    0 dc {vint_level}
-lhold_vint    hold_vint    vint    1e22
-vhold_vlp     hold_vlp     0 dc {vlp_level}
-lhold_vlp     hold_vlp     vlp     1e22
-vhold_sum     hold_sum     0 dc {sum_level}
-lhold_sum     hold_sum     sum     1e22
-vhold_replica hold_replica 0 dc {replica_level}
-lhold_replica hold_replica replica 1e22
+* Its tunnelling conductance loads R_lp and lowers the follower's DC gain to
+* vlp. The preamp itself on vlp left the hold and settle operating points
+* unsolved, so the gate's current, conductance and capacitance stand in for it.
+ggate vlp vref vlp vref {gate_conductance}
+cgate vlp vref {gate_capacitance}
+igate vlp vref dc {gate_current - gate_conductance * gate_level}
 
-.csparam supply = {vdd}
+* ------------------------------------------------------------------------------
+* vint held at the channel's settle level through 1e22 H
+* ------------------------------------------------------------------------------
+* The hold is a short at DC and over 6e16 Ohm at the lowest swept frequency,
+* 1e-6 Hz, where C_int alone is 1e15 Ohm. Below about 1e-7 Hz the hold and
+* C_int resonate, so the sweeps start above that.
+vhold_vint hold_vint 0    dc {vint_level}
+lhold_vint hold_vint vint 1e22
+
+.csparam supply           = {vdd}
+.csparam out_settle       = {out_settle}
+.csparam reference_settle = {reference_settle}
+.csparam out_offset       = {out_offset}
+.csparam reference_level  = {reference_level}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* normal mode, ovl hold, and settle in both ranges
-ac dec 10 1e-9 1k
-wrdata servo_normal.txt v(vlp)
+* ------------------------------------------------------------------------------
+* Normal, hold and settle
+* ------------------------------------------------------------------------------
+ac dec 10 1e-6 1e5
+wrdata servo_normal.txt v(vint) v(vlp)
 alter vovl dc = $&supply
-ac dec 10 1e-9 1k
-wrdata servo_hold.txt v(vlp)
+ac dec 10 1e-6 1e5
+wrdata servo_hold.txt v(vint) v(vlp)
 alter vovl dc = 0
-alter vsettle dc = $&supply
-ac dec 10 1e-9 1k
-wrdata servo_settle_full.txt v(vlp)
-alter vlfp dc = $&supply
-ac dec 10 1e-9 1k
-wrdata servo_settle_lfp.txt v(vlp)
-alter vlfp dc = 0
-alter vsettle dc = 0
 
-* supply to vlp, normal mode
+alter vsettle dc = $&supply
+alter vout dc = $&out_settle
+alter vreference dc = $&reference_settle
+ac dec 10 1e-6 1e5
+wrdata servo_settle.txt v(vint) v(vlp)
+alter vsettle dc = 0
+alter vout dc = $&out_offset
+alter vreference dc = $&reference_level
+
+* ------------------------------------------------------------------------------
+* Supply to vlp and output noise at vlp, normal mode
+* ------------------------------------------------------------------------------
 alter vout acmag = 0
 alter vsupply acmag = 1
 ac lin 1 1k 1k
@@ -81,7 +100,6 @@ echo "result supply_real $&supply_real" >> results.txt
 echo "result supply_imag $&supply_imag" >> results.txt
 alter vsupply acmag = 0
 
-* output noise at vlp, normal mode
 noise v(vlp) vout dec 20 1 10k
 setplot previous
 wrdata servo_noise.txt onoise_spectrum
