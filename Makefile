@@ -10,7 +10,7 @@ XSCHEMRC   := $(KIT)/libs.tech/xschem/xschemrc
 PYTHON     ?= python3
 MAIN_BENCH := tone ac noise
 
-.PHONY: all netlists typical test unit signoff layout layout_plot crossings logic_rtl model_records clean
+.PHONY: all netlists typical test unit signoff layout layout_plot crossings equilibrium logic_rtl model_records clean
 
 # ------------------------------------------------------------------------------
 # Main job: netlists and the typical tone, ac and noise benches
@@ -29,7 +29,7 @@ build/netlist/%.spice: cells/%.sch
 
 # A missed row is printed, not fatal here, since the sign-off run judges it. A
 # bench that gives no figure fails.
-typical: netlists
+typical: netlists layout
 	@status=0; for bench in $(MAIN_BENCH); do \
 	    signoff sim signoff/kedbandpreamp.toml $$bench --corner tt > build/$$bench.typical.log; \
 	    grep -v '^Not a sign-off' build/$$bench.typical.log; \
@@ -42,7 +42,7 @@ typical: netlists
 
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/preamp.gds
+layout: build/layout/preamp.gds build/extracted/preamp_merged.spice
 
 # Magic exits 0 after a script error, so the rule checks the script's last line.
 # Magic's rhigh lacks nSD and EXTBlock, which the second step adds.
@@ -52,6 +52,12 @@ build/layout/preamp.gds: layout/preamp.tcl layout/rhigh_layers.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/preamp.tcl < /dev/null > build/layout/preamp.log 2>&1
 	@grep -q '^preamp: ' build/layout/preamp.log || { grep -i error build/layout/preamp.log; rm -f $@; exit 1; }
 	klayout -zz -r layout/rhigh_layers.py -rd gds=$@
+
+# The channel's benches simulate Magic's extraction with each transistor's
+# fingers joined; on the 338 fingers as drawn a transient ran 27 times slower.
+build/extracted/preamp_merged.spice: build/layout/preamp.gds build/netlist/preamp.spice layout/merge_fingers.py
+	signoff extract signoff/preamp.toml preamp
+	$(PYTHON) layout/merge_fingers.py build/extracted/preamp.spice $@
 
 layout_plot: build/layout/preamp.gds
 	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/preamp_layout.png
@@ -85,6 +91,26 @@ crossings: netlists
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	    signoff sim sweeps/sweeps.toml $$bench --corner $$corner --out build/signoff/crossing.$$corner.$$bench \
 	        | grep -v '^Not a sign-off'; \
+	done; done
+
+# ------------------------------------------------------------------------------
+# Free channel's DC state with the servo capacitors scaled, outside CI
+# ------------------------------------------------------------------------------
+
+EQUILIBRIUM_CORNERS := tt ss_cold ff_hot
+
+# C_int and C_lp scaled down 100 times in area, so that the normal-mode loop
+# settles within the 1 s record of benches/equilibrium.sp.
+build/equilibrium/servo.spice: build/netlist/servo.spice
+	@mkdir -p $(dir $@)
+	sed -e 's/^\(XCI .*\) w=316u l=316u/\1 w=31.6u l=31.6u/' \
+	    -e 's/^\(XCL .*\) w=447u l=447u/\1 w=44.7u l=44.7u/' $< > $@
+	@test $$(grep -cE '^XC[IL] .* w=(31.6u|44.7u)' $@) -eq 2 || { echo "C_int or C_lp not scaled in $@"; rm -f $@; exit 1; }
+
+equilibrium: netlists layout build/equilibrium/servo.spice
+	@for corner in $(EQUILIBRIUM_CORNERS); do for offset in 20m -20m; do \
+	    signoff sim sweeps/equilibrium.toml equilibrium --corner $$corner --at electrode_offset=$$offset \
+	        --out build/signoff/equilibrium.$$corner.$$offset | grep -v '^Not a sign-off'; \
 	done; done
 
 # ------------------------------------------------------------------------------

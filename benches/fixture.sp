@@ -5,8 +5,8 @@
 .include cells/channel.spice
 
 * The solver's own conductances stay far under the femtoamperes at vint. The
-* held operating point of a small-signal bench needs more Newton iterations
-* than the default 100 in some corners and ranges.
+* operating point needs more Newton iterations than the default 100 in some
+* corners, and gmin stepping: source stepping alone failed at ss_cold.
 .options abstol=1e-16 gmin=1e-18 itl1=2000 itl2=2000
 
 * ------------------------------------------------------------------------------
@@ -19,6 +19,7 @@
 .param vpr_level        = 0.66
 .param tone_amplitude   = 0
 .param square_amplitude = 0
+.param square_start     = 0
 .param input_ac         = 0
 .param supply_ac        = 0
 .param supply_start     = 1
@@ -36,7 +37,8 @@
 * ------------------------------------------------------------------------------
 * supply_start below 1 ramps the supply, the reference, vpr and iref up from that fraction in 10 us.
 vsupply  supply_dc 0         dc {supply_start * vdd} ac {supply_ac} pwl(0 {supply_start * vdd} 10u {vdd})
-vsquare  vdd       supply_dc dc 0 pulse({-square_amplitude} {square_amplitude} 0 1n 1n {100u - 1n} 200u)
+* With no square wave its edges would still cut the time step every 100 us.
+vsquare  vdd       supply_dc dc 0 pulse({-square_amplitude} {square_amplitude} {square_start} 1n 1n {100u - 1n} {square_amplitude > 0 ? 200u : 1})
 
 * ------------------------------------------------------------------------------
 * Reference driver of a sixteen-channel tile
@@ -48,10 +50,11 @@ rreference reference_source vref 10k noisy=0
 * Electrode
 * ------------------------------------------------------------------------------
 * An overload adds to the electrode offset for overload_length from overload_start in a transient.
+* Its edges take 10 us: with 1 us the +200 mV run at tt stopped on a time step too small at its onset.
 voffset  electrode_return vref             dc {electrode_offset}
-+ pwl(0 {electrode_offset} {overload_start} {electrode_offset} {overload_start + 1u} {electrode_offset + overload_amplitude}
++ pwl(0 {electrode_offset} {overload_start} {electrode_offset} {overload_start + 10u} {electrode_offset + overload_amplitude}
 + {overload_start + overload_length} {electrode_offset + overload_amplitude}
-+ {overload_start + overload_length + 1u} {electrode_offset})
++ {overload_start + overload_length + 10u} {electrode_offset})
 vtissue  tone             electrode_return dc 0 ac {input_ac} sin(0 {tone_amplitude} 1k)
 rspread  tone             electrode        200k  noisy=0
 rlayer   electrode        in               85meg noisy=0

@@ -255,7 +255,8 @@ TONE_START = 2e-3
 
 def tone(folder):
     table = read_table(folder / "tone.txt")
-    gain = fourier_gain_db(column(table, "time"), column(table, "v(out)"), column(table, "tissue"), TONE_HZ, TONE_START)
+    time = column(table, "time")
+    gain = fourier_gain_db(time, column(table, "v(out)"), column(table, "tissue"), TONE_HZ, time[0] + TONE_START)
     return {"gain_db": gain}
 
 
@@ -400,11 +401,12 @@ def overload(folder):
     if not active.any() or active[-1]:
         raise MeasureError("the overload does not end within the record")
     start, end = time[numpy.flatnonzero(active)[0]], time[numpy.flatnonzero(active)[-1] + 1]
+    # settle falls once before the overload, and may rise again with it as the control logic raises it
     released = edges(time, column(table, "v(settle)"))
-    if released.size == 0 or released[-1] > start:
+    if released.size == 0 or released[0] > start:
         raise MeasureError("settle does not fall before the overload")
     centres, deviation = slow_deviation(table)
-    before = deviation[(centres > released[-1]) & (centres < start - 0.5 / TONE_HZ)]
+    before = deviation[(centres > released[0]) & (centres < start - 0.5 / TONE_HZ)]
     if before.size == 0 or numpy.abs(before).max() > WINDOW:
         raise MeasureError("the output is not within its window between the release and the overload")
     return {"recovery_ms": 1e3 * recovery_time(centres, deviation, end, WINDOW)}

@@ -13,14 +13,15 @@
 xchannel vdd 0 in vref vpr iref lfp settle ovl under out out out out vint channel_loops
 
 * The operating point is solved with settle high; settle then falls and the
-* free channel runs for 1 ms before out less vref is read.
+* free channel runs for 150 ms, past the settle switch's slow opening, before
+* out less vref is read.
 .control
 set num_threads=1
 save v(out) v(vref) v(vint) v(xchannel.vlp)
-tran 5u 1m 0 5u
-meas tran out_v  avg v(out)          from=0.9m to=1m
-meas tran vref_v avg v(vref)         from=0.9m to=1m
-meas tran vlp_v  avg v(xchannel.vlp) from=0.9m to=1m
+tran 50u 151m
+meas tran out_v  avg v(out)          from=150m to=151m
+meas tran vref_v avg v(vref)         from=150m to=151m
+meas tran vlp_v  avg v(xchannel.vlp) from=150m to=151m
 let offset = 1000 * (out_v - vref_v)
 let vlp_offset = 1000 * (vlp_v - vref_v)
 echo "offset_mv = $&offset"

@@ -6,9 +6,9 @@
 .param settle_start      = 1
 .param settle_stop       = 10u
 .param tone_amplitude    = 100u
-.param settle_again      = 4m
+.param settle_again      = 64m
 .param lfp_toggle        = 1
-.param lfp_toggle_time   = 5m
+.param lfp_toggle_time   = 65m
 .param settle_again_stop = 1
 
 * This deck resolves currents to 1e-14 A, its operating point included. At
@@ -17,16 +17,17 @@
 
 xchannel vdd 0 in vref vpr iref lfp settle ovl under out channel
 
-* The control logic holds settle for 1.32 s around a range change, which would
-* take this record past its CPU budget. The bench runs the first 25 ms of that
-* settle, where the channel recovers; the channel model's range record carries
-* the release at the end of the count.
+* settle falls at 10 us and the settle switch has opened by 60 ms. The control
+* logic then raises settle 1 ms before the range change at 65 ms and holds it
+* for 1.32 s, which would take this record past its CPU budget. The bench runs
+* the first 25 ms of that settle, where the channel recovers; the channel
+* model's range record carries the release at the end of the count.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(vref) v(lfp)
-tran 5u 30m 0 5u
+tran 5u 90m 0 20u
 wrdata range.txt v(out) v(vref) v(lfp)
 .endc
 .end

@@ -246,30 +246,30 @@ C {sg13g2_pr/rhigh.sym} 700 1140 0 0 {name=R2 w=1e-6 l=282e-6 model=rhigh body=v
 C {lab_pin.sym} 700 1110 0 0 {name=l143 lab=out}
 C {lab_pin.sym} 700 1170 0 0 {name=l144 lab=inn}
 T {160 x R1 with contacts, same width} 640 1200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 1340 0 0 {name=C1 model=cap_cmim w=45.5e-6 l=45.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 1340 0 0 {name=C1 model=cap_cmim w=40.5e-6 l=40.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 1310 0 0 {name=l145 lab=vo1}
 C {lab_pin.sym} 200 1370 0 0 {name=l146 lab=vss}
-T {C band, 4 x 3.1 pF, upper edge 7.3 kHz or more at ff_hot_low} 140 1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 450 1340 0 0 {name=C2 model=cap_cmim w=45.5e-6 l=45.5e-6 m=1 spiceprefix=X}
+T {C band, 4 x 2.5 pF; the drawn vo1 adds about 2 pF, upper edge 7.3 kHz or more at ff_hot_low} 140 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 450 1340 0 0 {name=C2 model=cap_cmim w=40.5e-6 l=40.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 450 1310 0 0 {name=l147 lab=vo1}
 C {lab_pin.sym} 450 1370 0 0 {name=l148 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 700 1340 0 0 {name=C3 model=cap_cmim w=45.5e-6 l=45.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 1340 0 0 {name=C3 model=cap_cmim w=40.5e-6 l=40.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 1310 0 0 {name=l149 lab=vo1}
 C {lab_pin.sym} 700 1370 0 0 {name=l150 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 950 1340 0 0 {name=C4 model=cap_cmim w=45.5e-6 l=45.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 950 1340 0 0 {name=C4 model=cap_cmim w=40.5e-6 l=40.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 950 1310 0 0 {name=l151 lab=vo1}
 C {lab_pin.sym} 950 1370 0 0 {name=l152 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1200 1340 0 0 {name=C5 model=cap_cmim w=59e-6 l=59e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 1340 0 0 {name=C5 model=cap_cmim w=54e-6 l=54e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1310 0 0 {name=l153 lab=vo1}
 C {lab_pin.sym} 1200 1370 0 0 {name=l154 lab=lfp_bottom}
-T {C lfp, 4 x 5.2 pF} 1140 1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1450 1340 0 0 {name=C6 model=cap_cmim w=59e-6 l=59e-6 m=1 spiceprefix=X}
+T {C lfp, 4 x 4.4 pF, field-potential edge 200 to 400 Hz with the drawn vo1} 1140 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1450 1340 0 0 {name=C6 model=cap_cmim w=54e-6 l=54e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1450 1310 0 0 {name=l155 lab=vo1}
 C {lab_pin.sym} 1450 1370 0 0 {name=l156 lab=lfp_bottom}
-C {sg13g2_pr/cap_cmim.sym} 1700 1340 0 0 {name=C7 model=cap_cmim w=59e-6 l=59e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1700 1340 0 0 {name=C7 model=cap_cmim w=54e-6 l=54e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 1310 0 0 {name=l157 lab=vo1}
 C {lab_pin.sym} 1700 1370 0 0 {name=l158 lab=lfp_bottom}
-C {sg13g2_pr/cap_cmim.sym} 1950 1340 0 0 {name=C8 model=cap_cmim w=59e-6 l=59e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1950 1340 0 0 {name=C8 model=cap_cmim w=54e-6 l=54e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1950 1310 0 0 {name=l159 lab=vo1}
 C {lab_pin.sym} 1950 1370 0 0 {name=l160 lab=lfp_bottom}
 C {sg13g2_pr/cap_cmim.sym} 2200 1340 0 0 {name=C9 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}

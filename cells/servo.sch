@@ -95,12 +95,12 @@ C {lab_pin.sym} 180 400 0 0 {name=l48 lab=nbias}
 C {lab_pin.sym} 220 430 0 1 {name=l49 lab=vss}
 C {lab_pin.sym} 220 400 0 1 {name=l50 lab=vss}
 T {level sink, 2 uA, above the largest current of RG} 260 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 400 0 0 {name=MI1 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 400 0 0 {name=MI1 l=128u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 370 0 1 {name=l51 lab=vdd}
-C {lab_pin.sym} 600 400 0 0 {name=l52 lab=settle}
+C {lab_pin.sym} 600 400 0 0 {name=l52 lab=ibias}
 C {lab_pin.sym} 640 430 0 1 {name=l53 lab=settle_n}
 C {lab_pin.sym} 640 400 0 1 {name=l54 lab=vdd}
-T {weak pull-up, the switch gate rises slowly} 680 330 0 0 0.2 0.2 {}
+T {0.25 nA pull-up into CS1, so the switch opens over about 30 ms} 680 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 400 0 0 {name=MI2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 370 0 1 {name=l55 lab=settle_n}
 C {lab_pin.sym} 1020 400 0 0 {name=l56 lab=settle}
@@ -137,24 +137,24 @@ C {lab_pin.sym} 600 600 0 0 {name=l76 lab=hold_n}
 C {lab_pin.sym} 640 630 0 1 {name=l77 lab=drive}
 C {lab_pin.sym} 640 600 0 1 {name=l78 lab=vss}
 T {stack gates on drive, in settle too, so the release moves no gate charge onto vint} 680 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 600 0 0 {name=MPU l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 600 0 0 {name=MPU l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 570 0 1 {name=l79 lab=vdd}
 C {lab_pin.sym} 1020 600 0 0 {name=l80 lab=hold_n}
 C {lab_pin.sym} 1060 630 0 1 {name=l81 lab=gate_p}
 C {lab_pin.sym} 1060 600 0 1 {name=l82 lab=vdd}
-T {stack gates on vdd in hold, vint frozen} 1100 530 0 0 0.2 0.2 {}
+T {stack gates to vdd in hold over about 10 us; a fast edge stopped the overload bench} 1100 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 600 0 0 {name=MS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 570 0 1 {name=l83 lab=drive}
 C {lab_pin.sym} 1440 600 0 0 {name=l84 lab=settle_n}
 C {lab_pin.sym} 1480 630 0 1 {name=l85 lab=vint}
 C {lab_pin.sym} 1480 600 0 1 {name=l86 lab=drive}
-T {settle switch, well on drive; gate on vdd when off puts its leakage into vint} 1520 530 0 0 0.2 0.2 {}
+T {settle switch, well on drive; its slow gate averages the tone on drive as it opens} 1520 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1880 600 0 0 {name=MSN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1900 570 0 1 {name=l87 lab=vint}
-C {lab_pin.sym} 1860 600 0 0 {name=l88 lab=settle}
-C {lab_pin.sym} 1900 630 0 1 {name=l89 lab=drive}
-C {lab_pin.sym} 1900 600 0 1 {name=l90 lab=vss}
-T {settle switch, conducts where drive sits low} 1940 530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1900 570 0 1 {name=l330 lab=vint}
+C {lab_pin.sym} 1860 600 0 0 {name=l331 lab=settle}
+C {lab_pin.sym} 1900 630 0 1 {name=l332 lab=drive}
+C {lab_pin.sym} 1900 600 0 1 {name=l333 lab=vss}
+T {settle switch while the supply ramps and drive sits low; it opens at once, the PMOS slowly} 1940 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 600 0 0 {name=MP1 l=800u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 570 0 1 {name=l91 lab=drive}
 C {lab_pin.sym} 2280 600 0 0 {name=l92 lab=gate_p}
@@ -183,30 +183,30 @@ C {sg13g2_pr/cap_cmim.sym} 1460 800 0 0 {name=CI model=cap_cmim w=316u l=316u m=
 C {lab_pin.sym} 1460 770 0 1 {name=l107 lab=vref}
 C {lab_pin.sym} 1460 830 0 1 {name=l108 lab=vint}
 T {C_int 150 pF; vint on the second terminal, off the 55 mOhm of the first} 1520 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 800 0 0 {name=MF l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 800 0 0 {name=MF l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1900 770 0 1 {name=l109 lab=vdd}
 C {lab_pin.sym} 1860 800 0 0 {name=l110 lab=vint}
 C {lab_pin.sym} 1900 830 0 1 {name=l111 lab=follow}
 C {lab_pin.sym} 1900 800 0 1 {name=l112 lab=vss}
-T {follower, the one small gate on vint} 1940 730 0 0 0.2 0.2 {}
+T {follower, one minimum gate on vint; 0.3/4 um drew 0.2 to 0.4 pA from it, past what R_p returns} 1940 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 800 0 0 {name=MFK l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 770 0 1 {name=l113 lab=follow}
 C {lab_pin.sym} 2280 800 0 0 {name=l114 lab=nbias}
 C {lab_pin.sym} 2320 830 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 2320 800 0 1 {name=l116 lab=vss}
 T {follower sink, 60 nA} 2360 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1000 0 0 {name=MGS l=64u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1000 0 0 {name=MGS l=32u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 970 0 1 {name=l117 lab=vdd}
 C {lab_pin.sym} 180 1000 0 0 {name=l118 lab=ibias}
 C {lab_pin.sym} 220 1030 0 1 {name=l119 lab=gate_lowpass}
 C {lab_pin.sym} 220 1000 0 1 {name=l120 lab=vdd}
-T {gate source, 0.5 nA in both ranges} 260 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 1000 0 0 {name=MGT l=32u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {gate source, 1 nA in both ranges} 260 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 1000 0 0 {name=MGT l=64u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 970 0 1 {name=l121 lab=vdd}
 C {lab_pin.sym} 600 1000 0 0 {name=l122 lab=ibias}
 C {lab_pin.sym} 640 1030 0 1 {name=l123 lab=full_band_source}
 C {lab_pin.sym} 640 1000 0 1 {name=l124 lab=vdd}
-T {twice as much again in full band, so R_lp falls about four times} 680 930 0 0 0.2 0.2 {}
+T {half as much again in full band; a threefold step left 48 deg of servo margin in the field-potential band at ff_hot_low} 680 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1000 0 0 {name=MGW l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 970 0 1 {name=l125 lab=full_band_source}
 C {lab_pin.sym} 1020 1000 0 0 {name=l126 lab=lfp}
@@ -219,13 +219,13 @@ C {lab_pin.sym} 1440 1000 0 0 {name=l130 lab=vlp}
 C {lab_pin.sym} 1480 1030 0 1 {name=l131 lab=vss}
 C {lab_pin.sym} 1480 1000 0 1 {name=l132 lab=gate_lowpass}
 T {PMOS follower from vlp, so the NMOS stack gates track its threshold} 1520 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 1000 0 0 {name=MHS l=64u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 1000 0 0 {name=MHS l=32u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1900 970 0 1 {name=l133 lab=vdd}
 C {lab_pin.sym} 1860 1000 0 0 {name=l134 lab=ibias}
 C {lab_pin.sym} 1900 1030 0 1 {name=l135 lab=gate_follow}
 C {lab_pin.sym} 1900 1000 0 1 {name=l136 lab=vdd}
 T {as MGS, for the stack whose gates follow follow} 1940 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 1000 0 0 {name=MHT l=32u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 1000 0 0 {name=MHT l=64u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 970 0 1 {name=l137 lab=vdd}
 C {lab_pin.sym} 2280 1000 0 0 {name=l138 lab=ibias}
 C {lab_pin.sym} 2320 1030 0 1 {name=l139 lab=full_band_follow}
@@ -391,5 +391,9 @@ C {sg13g2_pr/cap_cmim.sym} 1040 2000 0 0 {name=CL model=cap_cmim w=447u l=447u m
 C {lab_pin.sym} 1040 1970 0 1 {name=l245 lab=vref}
 C {lab_pin.sym} 1040 2030 0 1 {name=l246 lab=vlp}
 T {C_lp 300 pF, returned to vref so that vlp starts with the reference at power-up} 1100 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1880 2300 0 0 {name=CS1 model=cap_cmim w=115u l=115u m=1 spiceprefix=X}
+C {lab_pin.sym} 1880 2270 0 1 {name=l316 lab=vss}
+C {lab_pin.sym} 1880 2330 0 1 {name=l317 lab=settle_n}
+T {20 pF; settle_n on the second terminal} 1940 2230 0 0 0.2 0.2 {}
 T {vpr is not connected yet. The R_p gates sit on drive, the zero-offset case.} -400 -560 0 0 0.3 0.3 {}
 T {The injection gate leaks 5 to 100 pA into vlp. R_lp carries it to follow, and the loop absorbs the drop.} -400 -520 0 0 0.3 0.3 {}

@@ -376,6 +376,19 @@ The notes of the servo and the overload comparator are listed below.
        and only the loop's own settling remains.
      - None. The `startup` bench judges it.
 
+   * - S25
+     - With the tone running, the `release` bench found `out` 29.9 mV off at the release and 551 mV off
+       50 ms later at tt in full band (schematic preamp, this servo with a fast settle switch).
+     - In settle `vint` follows `drive`, which carries the tone at the difference amplifier's gain of about
+       11, a ripple of 0.28 V peak to peak. A switch that opens in a microsecond keeps `vint` at whatever
+       phase of that ripple it held, up to 60 mV from its mean, and the low-pass carries that step to `vlp`
+       and out at the injection path's gain of about 20.
+     - The switch gates move slowly, the PMOS gate up from 0.25 nA into 20 pF and the NMOS gate down from
+       0.3 nA into 20 pF, so the switch passes through the range where it and `C_int` average the tone.
+       The same bench then gave a step of 0.04 mV and a drift of 9.8 mV at tt, -7.9 mV at ss_cold and
+       35.6 mV at ff_hot in full band (schematic preamp), and 8.2 mV at tt from the extracted preamp. The
+       switch is open about 30 ms after `settle` falls, so the `tone`, `offset` and `overload` benches
+       read the channel after 60 ms.
 
 5 Simulation
 ============
@@ -464,6 +477,21 @@ The channel-level notes that concern the benches are listed below.
      - The extra node changed the order in which ngspice eliminates the circuit, and the held state at ff_hot_low
        solves only on some orders (C4, C5).
      - The overload rides on the electrode offset source as a piecewise-linear term, so no bench gains a node.
+   * - C13
+     - With the extracted preamp, the `tone` bench took 12 minutes of CPU at tt against 27 s on the schematic
+       preamp.
+     - Magic writes every finger as its own transistor, 338 in all against 43 in the schematic.
+     - `layout/merge_fingers.py` joins the fingers that share model, length, gate, bulk and the pair of
+       source and drain nets into one transistor with the summed width and junctions, and the benches
+       simulate that netlist, capacitances unchanged. The same bench then took 53 s.
+   * - C14
+     - Decks with no tone took 10 ms of CPU for every 4 us of record, and each operating point about 45 s
+       (an `offset` mismatch sample at tt).
+     - The square-wave source kept its 1 ns edges at zero amplitude, and each edge restarted the time step.
+       The operating point reached gmin stepping down to 1e-18, 32,000 iterations.
+     - The square wave has one edge when its amplitude is zero, and the same sample's transient ran ten
+       times faster. Source stepping alone found the same operating point at tt in 11 s, but failed at
+       ss_cold in every bench of the next whole run, so the operating point keeps gmin stepping.
 
 6 Layout
 ========

@@ -69,15 +69,15 @@ set res_table {
 
 # cap_cmim: name  top bottom  side(um)  cap row
 set cap_table {
-    C1 vo1        vss        45.5 0
-    C2 vo1        vss        45.5 0
-    C3 vo1        vss        45.5 0
-    C4 vo1        vss        45.5 0
+    C1 vo1        vss        40.5 0
+    C2 vo1        vss        40.5 0
+    C3 vo1        vss        40.5 0
+    C4 vo1        vss        40.5 0
     C9 boost_gate vss        20   0
-    C5 vo1        lfp_bottom 59   1
-    C6 vo1        lfp_bottom 59   1
-    C7 vo1        lfp_bottom 59   1
-    C8 vo1        lfp_bottom 59   1
+    C5 vo1        lfp_bottom 54   1
+    C6 vo1        lfp_bottom 54   1
+    C7 vo1        lfp_bottom 54   1
+    C8 vo1        lfp_bottom 54   1
 }
 
 set ports {vdd vss in vref out vo1 vlp vlp_reference lfp ibias}

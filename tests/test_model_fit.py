@@ -44,6 +44,10 @@ def test_problems_found_and_kit_warnings_passed():
             "Note: Transient op started\nError: no such vector v(vlp)\n")
     assert fit.problems(text) == ["Note: Transient op started", "Error: no such vector v(vlp)"]
     assert fit.problems("Note: Dynamic gmin stepping completed\n") == []
+    recovered = "Warning: singular matrix:  check node xpreamp.net_1\nNote: Starting dynamic gmin stepping\n"
+    assert fit.problems(recovered) == []
+    assert fit.problems(recovered + "Note: Transient op started\n") == ["Note: Transient op started"]
+    assert fit.problems("Error: singular matrix\n") == ["Error: singular matrix"]
 
 
 # ------------------------------------------------------------------------------

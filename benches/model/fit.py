@@ -25,6 +25,11 @@ RESULT = re.compile(r"^result\s+(\w+)\s*(.*)$")
 PROBLEMS = ("error", "transient op started", "timestep too small", "simulation(s) aborted",
             "unable to find definition", "singular matrix", "fatal")
 
+# The extracted preamp's rhigh strings give a singular first Newton iteration on
+# their inner nodes, which gmin stepping then solves. A point that stays
+# unsolved still shows as "transient op started".
+RECOVERED = ("warning: singular matrix",)
+
 
 def read_results(text, names):
     """{name: value} from the 'result NAME VALUE' lines that a deck writes, for every name asked for.
@@ -58,7 +63,7 @@ def problems(text):
     found = []
     for line in text.splitlines():
         lowered = line.lower()
-        if lowered.startswith("osdi(debug)"):
+        if lowered.startswith("osdi(debug)") or lowered.startswith(RECOVERED):
             continue
         if any(word in lowered for word in PROBLEMS):
             found.append(line.strip())
