@@ -189,12 +189,12 @@ C {lab_pin.sym} 1860 800 0 0 {name=l110 lab=vint}
 C {lab_pin.sym} 1900 830 0 1 {name=l111 lab=follow}
 C {lab_pin.sym} 1900 800 0 1 {name=l112 lab=vss}
 T {follower, one minimum gate on vint; 0.3/4 um drew 0.2 to 0.4 pA from it, past what R_p returns} 1940 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 800 0 0 {name=MFK l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 800 0 0 {name=MFK l=64u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 770 0 1 {name=l113 lab=follow}
 C {lab_pin.sym} 2280 800 0 0 {name=l114 lab=nbias}
 C {lab_pin.sym} 2320 830 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 2320 800 0 1 {name=l116 lab=vss}
-T {follower sink, 60 nA} 2360 730 0 0 0.2 0.2 {}
+T {follower sink, 1.2 nA; at 60 nA the minimum follower left drive at its ceiling at ss_cold with -20 mV} 2360 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1000 0 0 {name=MGS l=32u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 970 0 1 {name=l117 lab=vdd}
 C {lab_pin.sym} 180 1000 0 0 {name=l118 lab=ibias}

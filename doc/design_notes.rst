@@ -389,6 +389,30 @@ The notes of the servo and the overload comparator are listed below.
        35.6 mV at ff_hot in full band (schematic preamp), and 8.2 mV at tt from the extracted preamp. The
        switch is open about 30 ms after `settle` falls, so the `tone`, `offset` and `overload` benches
        read the channel after 60 ms.
+   * - S26
+     - The `equilibrium` target's free channel at tt, with +20 mV of electrode offset, ended 52.7 mV under
+       `vref` with `drive` at 1.06 V, against about +1 mV in the benches.
+     - The 0.3/4 um NMOS follower on `vint`, its drain on `vdd`, drew 0.2 to 0.4 pA from its gate. With
+       `drive` above `vint` the `R_p` stack, its gates on `drive`, returns only its saturation current of a
+       few femtoamperes, so the loop ran `drive` to its rail and `vint` sagged 3 mV, which the injection path
+       carries to `out` at about 20 times.
+     - The follower is a minimum 0.15/0.13 um device. The same target then ended at +3.3 mV at tt, and the
+       net current at `vint` pushes in, the direction the stack returns by conducting forward.
+   * - S27
+     - With the NMOS settle switch removed, the `startup` bench stopped on a time step too small at `vref`
+       3 us into the supply ramp at tt and ff_hot_low.
+     - While the supply ramps, `drive` sits under the PMOS switch's threshold and `vint` floats on `C_int`.
+     - The NMOS switch stays, its gate on `settle`, so it opens at once at the release while the PMOS switch
+       opens slowly. `startup` then gave 11.1 ms at tt and 27.3 ms at ff_hot_low.
+   * - S28
+     - The servo's normal-mode margin in the field-potential band at ff_hot_low fell to 47.9 deg, and the
+       `ac` bench found 2.8 dB of peaking at 1.4 Hz there.
+     - `lfp` lowered the current that sets the `R_lp` gates three times, so `f_lp` fell about three times
+       while `f_low` did not.
+     - The step is now 1.5 times, 1 nA in both ranges and 0.5 nA more in full band. The margin rose to
+       53.8 deg. The peaking still moves the upper edge, read against the peak, to 133 Hz there, against
+       about 270 Hz against the midband gain. Lowering `f_low` with `lfp` as well, by a switched
+       capacitor on `vint` or a raised `R_p`, is not built.
 
 5 Simulation
 ============
@@ -533,6 +557,20 @@ The notes of the drawn preamplifier, made with `make layout` and checked with
      - A long device in a row of short ones.
      - M1 moved to the loads row. The area is 77,691 um^2.
 
+   * - D7
+     - With the drawn preamp, the full band's upper edge at ff_hot_low fell to 6.52 kHz and the
+       field-potential band's to 183 Hz (whole run, extracted preamp), from 7.53 kHz and 207 Hz on the
+       schematic.
+     - The drawn `vo1`, with the bottom plates of the switched `C_lfp`, adds about 2 pF to `C_band`.
+     - `C_band` is four 2.5 pF units and `C_lfp` four 4.4 pF units, so the full band's edge at ff_hot_low
+       is 7.90 kHz (`ac`, extracted preamp).
+   * - D8
+     - With the preamp simulated from its layout, both planted circuit faults stopped in their build, since
+       the patched schematic no longer matched the drawn preamp.
+     - A slip in the schematic alone is caught by LVS before any bench runs.
+     - The patches now make the same slip in the layout's device table. `divider_length` builds. The
+       `injection_reference` slip leaves the port `vlp_reference` with no device, and the layout script,
+       which labels each port on a track of its net, stops there; that fault stays a listed miss.
 
 7 Crossings
 ===========
