@@ -50,11 +50,11 @@ rreference reference_source vref 10k noisy=0
 * Electrode
 * ------------------------------------------------------------------------------
 * An overload adds to the electrode offset for overload_length from overload_start in a transient.
-* Its edges take 10 us: with 1 us the +200 mV run at tt stopped on a time step too small at its onset.
+* Its edges take 100 us: with 1 and 10 us runs stopped on a time step too small at its onset.
 voffset  electrode_return vref             dc {electrode_offset}
-+ pwl(0 {electrode_offset} {overload_start} {electrode_offset} {overload_start + 10u} {electrode_offset + overload_amplitude}
++ pwl(0 {electrode_offset} {overload_start} {electrode_offset} {overload_start + 100u} {electrode_offset + overload_amplitude}
 + {overload_start + overload_length} {electrode_offset + overload_amplitude}
-+ {overload_start + overload_length + 10u} {electrode_offset})
++ {overload_start + overload_length + 100u} {electrode_offset})
 vtissue  tone             electrode_return dc 0 ac {input_ac} sin(0 {tone_amplitude} 1k)
 rspread  tone             electrode        200k  noisy=0
 rlayer   electrode        in               85meg noisy=0

@@ -18,7 +18,7 @@ xchannel vdd 0 in vref vpr iref lfp settle ovl under out out out out vint channe
 .control
 set num_threads=1
 save v(out) v(vref) v(vint) v(xchannel.vlp)
-tran 50u 151m
+tran 1m 151m
 meas tran out_v  avg v(out)          from=150m to=151m
 meas tran vref_v avg v(vref)         from=150m to=151m
 meas tran vlp_v  avg v(xchannel.vlp) from=150m to=151m

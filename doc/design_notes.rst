@@ -120,6 +120,15 @@ The preamplifier notes are listed below in the order they were met.
        simulated), so a series rhigh must stay under about 1 MOhm and a corner under 10 Hz needs nanofarads.
      - None. The bias block's current noise remains 2.9 uV^2 at tt.
 
+   * - P17
+     - The `noise` row is missed at ff_hot and ff_hot_low, 5.72 and 5.60 uV against 5 uV, and met at tt and
+       ss_cold with 4.84 and 4.49 uV (whole run, extracted preamp).
+     - The preamp gives 22.4 uV^2 and its bias 5.6 uV^2 at ff_hot, the input pair 6.8 and the injection pair
+       5.5 uV^2 of it (noise table). The servo's minimum follower, chosen for its gate current (S26), adds
+       2.4 uV^2 there.
+     - Two attempts on the preamp (P14, which took its block from 20.0 to 13.5 uV^2 at tt, and the injection
+       tail and switch sizes with it) and one study (P16, filters on the bias lines, not usable) are recorded.
+       The row stays pending with its best figure, 5.60 uV at ff_hot_low.
 
 3 Bias and buffer
 =================
@@ -413,6 +422,21 @@ The notes of the servo and the overload comparator are listed below.
        53.8 deg. The peaking still moves the upper edge, read against the peak, to 133 Hz there, against
        about 270 Hz against the midband gain. Lowering `f_low` with `lfp` as well, by a switched
        capacitor on `vint` or a raised `R_p`, is not built.
+   * - S29
+     - After -200 mV the `overload` bench gave a recovery of 14.4 ms at ff_hot, against at most 10 ms, and
+       5.1 ms at tt (whole run, extracted preamp), and 14.85 and 5.35 ms with 100 us overload edges
+       (`signoff sim`).
+     - Not traced. Below its window `out` raises `under`, which does not hold the servo, so the settle loop
+       may drive `vlp` away through the overload and bring it back through `R_lp` alone.
+     - Open.
+   * - S30
+     - `make equilibrium` ended at +13.7, -6.1 and +56.3 mV at tt, ss_cold and ff_hot with +20 mV of
+       electrode offset, where the `offset` bench reads -0.5, -13.4 and +37.5 mV 150 ms after release.
+     - At tt and ff_hot the free channel settles with `drive` above `vint`, so the net current at `vint` pulls
+       out of it and the `R_p` stack returns it only near its saturation. The NMOS settle switch's gate,
+       0.6 V under its channel in normal mode, is the likely source; its current was not simulated alone.
+     - Open. tt and ff_hot differ from the bench by 14.2 and 18.9 mV, and ff_hot's equilibrium lies 6 mV past
+       the offset limit.
 
 5 Simulation
 ============
@@ -471,8 +495,9 @@ The channel-level notes that concern the benches are listed below.
        rejection and 17.8 uV of noise.
      - The extracted netlist adds many capacitor nodes to every operating point of the settle-mode bisection,
        and the held state is as fragile as with the schematic (C4, C5).
-     - The channel configuration simulates the schematic preamplifier again, and the drawn one is judged
-       alone in its own configuration until the servo rework removes the bisection. Open.
+     - The channel configuration simulated the schematic preamplifier until the servo rework removed the
+       bisection. It now simulates the extracted one in every bench, with its fingers joined (C13), and the
+       whole run takes 30 minutes.
    * - C8
      - A servo alone, with ideal sources on `out` and `vref`, found no operating point (scratch runs at tt).
      - The kit's cap_cmim model puts 55 mOhm in series with its first terminal. On a node of 1e12 Ohm or
@@ -516,6 +541,14 @@ The channel-level notes that concern the benches are listed below.
      - The square wave has one edge when its amplitude is zero, and the same sample's transient ran ten
        times faster. Source stepping alone found the same operating point at tt in 11 s, but failed at
        ss_cold in every bench of the next whole run, so the operating point keeps gmin stepping.
+   * - C15
+     - The `overload` bench stopped on a time step too small at the overload's onset, at tt with +200 mV and
+       at ss_cold with -200 mV.
+     - The 200 mV step reached the input in 1 us, and the servo's hold pulled the `R_p` gates to `vdd` in
+       nanoseconds.
+     - The hold's pull-up is a 0.15/20 um device, which takes about 10 us, and the overload's edges take
+       100 us. The first gave 1.2 ms at tt in the whole run, and with the longer edges the second gave
+       2.0 ms at ss_cold (`signoff sim`).
 
 6 Layout
 ========
@@ -703,3 +736,9 @@ the `logic`, `flow` and `model` benches while they were built (`signoff sim`, on
        `vmax`, 9.9e9 V by default. Only discarded Newton trials reach that. The count moved with the
        convergence path and stayed with the body on `vdd`.
      - None. The body on `vss`, the substrate, is correct.
+   * - K11
+     - The `model` bench gives no value at ss_cold and ff_hot (whole run, extracted preamp).
+     - At ss_cold the servo block deck, with `vint` held and `settle` high, finds no operating point. At
+       ff_hot one of the preamp block deck's bisection points falls back to a transient operating point.
+     - Open. At tt and ff_hot_low the fitted model's 1 kHz gain lies within 0.0008 and 0.0051 dB of the
+       channel's.

@@ -1,74 +1,116 @@
 .. ==============================================================================
-.. noise.rst  Input-referred noise of the channel by block
+.. noise.rst  Input-referred noise of the channel by block and device group
 .. ==============================================================================
 
-=============================
-kedbandpreamp noise by block
-=============================
+==============================================
+kedbandpreamp noise by block and device group
+==============================================
 
 1 Method
 ========
 
 The `noise` bench runs `.noise` from the tissue source to `out` twice. The first run gives the input-referred
 density, whose integral from 10 Hz to 7.5 kHz is the row's figure. The second run has one summary point over
-the same band, and `benches/measure.py` adds each device's integrated input-referred power into the block that
-holds it. The electrode and driver resistors are noiseless, so the figure is the amplifier's alone. The
-summary point integrates a coarser grid, so the blocks' sum differs from the figure by a few percent.
+the same band and lists each device's integrated input-referred power. The electrode and driver resistors are
+noiseless, so the figure is the amplifier's alone. The summary point integrates a coarser grid, so the groups'
+sum lies a few percent under the figure.
 
-The figures below come from one `signoff run signoff/kedbandpreamp.toml` over the schematic netlists of the
-leaf cells. Like every bench of this run, the noise bench starts
-from the settle-mode state held through 1e22 H, not from the channel's normal-mode equilibrium.
+The figures below come from one `signoff run signoff/kedbandpreamp.toml` (`noise` bench, every corner), with
+the preamp simulated from its extracted layout, each transistor's fingers joined, and the other blocks from
+their schematics. The operating point is solved with `settle` high, and `vint` is then held at its settle
+level through 1e22 H with `settle` low. The preamp's devices are grouped by the nets of their terminals in the
+extracted netlist.
 
 2 Results
 =========
 
-The table gives each block's share of the input-referred noise power in uV^2 and the total in uVrms. The limit
-is 5 uVrms at every corner.
+The table gives each group's share of the input-referred noise power in uV^2, and the total in uVrms. The
+limit is 5 uVrms at every corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 40 15 15 15 15
 
-   * - Block
+   * - Group
      - tt
      - ss_cold
      - ff_hot
      - ff_hot_low
-   * - `servo`
-     - 265.6
-     - 231.4
-     - no figure
-     - 133.1
-   * - `preamp`
-     - 14.0
-     - 12.4
-     - no figure
-     - 16.6
-   * - `bias`
-     - 1.8
-     - 2.5
-     - no figure
-     - 1.1
+   * - `bias`, the bias block
+     - 5.25
+     - 5.04
+     - 5.64
+     - 7.94
+   * - Preamp input pair
+     - 5.88
+     - 5.38
+     - 6.84
+     - 6.88
+   * - Preamp injection pair
+     - 2.65
+     - 1.46
+     - 5.47
+     - 2.91
+   * - Preamp fold sinks
+     - 2.74
+     - 2.43
+     - 3.28
+     - 3.29
+   * - Preamp cascodes, booster and start-up
+     - 1.92
+     - 1.82
+     - 2.82
+     - 3.55
+   * - Preamp PMOS loads
+     - 1.36
+     - 1.18
+     - 1.62
+     - 1.63
+   * - Preamp OTA tail
+     - 0.52
+     - 0.40
+     - 0.83
+     - 0.83
+   * - Preamp injection tail
+     - 0.14
+     - 0.04
+     - 0.75
+     - 0.23
+   * - Preamp injection degeneration
+     - 0.28
+     - 0.21
+     - 0.36
+     - 0.36
+   * - Preamp R1
+     - 0.27
+     - 0.32
+     - 0.22
+     - 0.35
+   * - Preamp other resistors, R2 included
+     - 0.14
+     - 0.11
+     - 0.18
+     - 0.18
+   * - `servo`, nearly all its follower
+     - 0.76
+     - 0.40
+     - 2.70
+     - 1.19
    * - `buffer`
-     - 0.002
      - 0.001
-     - no figure
-     - 0.003
+     - 0.001
+     - 0.001
+     - 0.002
    * - Total, uVrms
-     - 17.0
-     - 15.9
-     - no figure
-     - 12.4
-
-At ff_hot ngspice found no operating point, so the bench gives no figure there. The ff_hot_low column comes from
-the run after the servo's high-impedance nodes moved to the capacitors' second terminals (design notes, C8),
-which gave that corner its first state in this bench.
+     - 4.84
+     - 4.49
+     - 5.72
+     - 5.60
 
 3 Reading
 =========
 
-The servo block gives over 90 % of the noise power at tt and ss_cold, most of it, in the first build's device
-breakdown, from its OTA's 0.09 um^2 input pair. The preamplifier with
-its bias is at 15.8 uV^2 at tt, which is 4.0 uVrms, the plan's budget for the whole channel. The servo of the
-revised plan, which compares `out` with `vref` through large inputs and reaches the injection gates through a
-fixed low-pass, is what must remove the servo's share.
+The row is met at tt and ss_cold and missed by 0.72 and 0.60 uVrms at ff_hot and ff_hot_low. The preamp and
+its bias give over 85 % of the power at every corner. At ff_hot the bias block's share comes mostly from its
+reference device M1 (2.8 uV^2) and the preamp's full-band mirror M9 (2.6 uV^2). The servo's share is nearly
+all its minimum follower on `vint`, 2.4 uV^2 at ff_hot. The injection pair's share doubles from tt to ff_hot.

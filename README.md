@@ -7,9 +7,11 @@ servo integrator with PMOS pseudo-resistors takes the place of input capacitors 
 offset by injecting a current into the preamplifier's folding nodes. Cascoded bias mirrors with a range pin
 give a low-power field-potential band, and a two-stage Miller buffer drives the 2 pF column line.
 
-This is a first cut. The whole channel is built from transistors and the kit's passives, and it amplifies its
-tone at every corner. The preamplifier is drawn in Magic and passes DRC and LVS. The servo of the revised plan,
-which must replace the first cut's servo, is not built yet. Sections 3 and 4 say what is met and what is open.
+The whole channel is built from transistors and the kit's passives. Its servo compares `out` with `vref` in a
+difference amplifier and integrates through a pseudo-resistor stack onto `C_int`; in settle a switch shorts
+that stack, so the state at the end of settle is the normal state. The preamplifier is drawn in Magic, passes
+DRC and LVS, and every channel bench simulates its extracted netlist. Sections 3 and 4 say what is met and
+what is open.
 
 ## 1 Block diagram
 
@@ -24,19 +26,19 @@ The diagram below shows the signal path and the two loops.
                                            inn          ^         + lfp: C_lfp         |
                                             +--- R2 ----|----------------------------- +
                                            R1           |                              |
-                                            |     low-pass <- vint <- integrator <-----+
-                                          vref                         (pseudo-R, C_int, replica)
+                                            |     low-pass <- follower <- vint <- R_p <- difference <--+
+                                          vref    (R_lp, C_lp)             C_int  (settle   amplifier
+                                                                                   switch)  on vref
 ```
 
 The leaf cells are xschem schematics in `cells/`, one block a file. `cells/channel.spice` joins them with
-estimated wire loads. The injection pair's reference gate is tied to `vref` in the channel until the revised
-servo drives it.
+estimated wire loads between the blocks. The injection pair's other gate, `vlp_reference`, is tied to `vref`.
 
 | Cell | Contents |
 |---|---|
 | `bias` | cascoded NMOS sinks from `iref`, range scaling by `lfp`, settle gate level from a replica |
 | `preamp` | folded-cascode OTA with a booster and a start-up, degenerated weak-inversion injection pair whose degeneration rises 16 times with `lfp`, rhigh divider, `C_band`, switched `C_lfp`; drawn by `layout/preamp.tcl` |
-| `servo` | subthreshold OTA integrator, pseudo-resistor stacks, `C_int`, replica input, output low-pass, three-level gate switch |
+| `servo` | difference amplifier on `out` and `vref` with its gain resistor on a replica level, `R_p` stack into `C_int`, slowly opening settle switch across it, minimum follower on `vint`, threshold-cancelling `R_lp` and `C_lp` into the injection gate, hold on `ovl` |
 | `buffer` | two-stage Miller follower for 2 pF |
 | `overload` | window comparator on `out`: `ovl` above the window, `under` below it |
 
@@ -47,10 +49,10 @@ The channel's pins are listed below.
 | `vdd`, `vss` | supply | 1.08 to 1.32 V |
 | `in` | input | electrode |
 | `vref` | input | 0.45 V: electrode return, gain foot, servo target, injection reference |
-| `vpr` | input | pseudo-resistor gate in normal operation, 0.66 V at every corner |
+| `vpr` | input | 0.66 V at every corner; not connected in this servo, whose `R_p` gates sit on `drive` |
 | `iref` | input | 1.0 uA into the pin, counted in channel power |
 | `lfp` | input | 0 full band, `vdd` field-potential band |
-| `settle` | input | `vdd` for fast settle, which overrides hold |
+| `settle` | input | `vdd` shorts the `R_p` stack and overrides the hold; after it falls the switch opens over about 30 ms |
 | `ovl` | output | `out` is above its window and the servo holds |
 | `under` | output | `out` is below its window; it does not hold the servo |
 | `out` | output | column line and ADC, 2 pF |
@@ -72,9 +74,13 @@ Two commands do all the set-up and work on a fresh machine.
 `.ci/run` installs what the project uses and calls `make test`. `signoff/kedbandpreamp.limits.toml` is the
 project's copy of the locked limits. `signoff/kedbandpreamp.toml` judges the whole channel, and
 `signoff/preamp.toml` judges the drawn preamplifier alone (DRC, LVS and one row on its extracted netlist).
-`make layout` draws the preamplifier into `build/layout/`, and `make layout_plot` renders
-`doc/preamp_layout.png`. `make crossings` runs the block benches at the crossings of supply, temperature and
-process outside CI, through `sweeps/sweeps.toml`; its results are in section 7 of `doc/design_notes.rst`.
+`make layout` draws the preamplifier into `build/layout/`, extracts it, and joins each transistor's fingers
+(`layout/merge_fingers.py`) into the netlist that the channel's benches simulate; `make layout_plot` renders
+the layout's picture. `make crossings` runs the block benches at the crossings of supply, temperature and
+process outside CI, through `sweeps/sweeps.toml`; its results are in the design notes, section 7.
+`make equilibrium` runs the free channel for 1 s at tt, ss_cold and ff_hot with the servo's `C_int` and
+`C_lp` scaled down 100 times (`sweeps/equilibrium.toml`), so that the normal-mode loop reaches its own DC
+state; it is outside CI and signs nothing off.
 
 The control logic is `rtl/control.sv`, a 100 kHz synchronous design with a range synchroniser, a settle
 sequencer and an overload timer that takes both `ovl` and `under`. The `logic` bench runs its reset test in
@@ -89,102 +95,99 @@ figures from what the decks write, and `tests/test_measure.py` holds its known-a
 
 ## 3 Results
 
-The figures below come from one `signoff run signoff/kedbandpreamp.toml` over the schematic netlists of the
-leaf cells. Each names its bench and corner. Every bench but `startup`, `overload` and `range` starts from the
-settle-mode state held through 1e22 H (section 5), not from the channel's normal-mode equilibrium. Those three
-ramp the supply from 0 V, hold settle high for 20 ms, and judge the output's mean over each 1 kHz tone period.
-`overload` drives 200 mV of either sign into the electrode for 2 ms at 25 ms, and `range` flips `lfp` at 25 ms
-with settle raised from 24 to 30 ms. A dash marks a run that found no state, or, for those three, a channel
-that did not settle.
+The figures below come from one `signoff run signoff/kedbandpreamp.toml` of the present channel, with the
+preamp simulated from its extracted layout (fingers joined) and the other blocks from their schematics. Each
+names its bench and corner. Every operating point is solved with `settle` high; the transient benches release
+`settle` at 10 us and judge the free channel, and the small-signal benches hold `vint` at its settle level
+(section 5). A dash marks a run that gave no figure. The overload figures come from `signoff sim
+signoff/kedbandpreamp.toml overload` at each corner after the overload's edges were lengthened to 100 us
+(design notes, C15). The `offset` bench now takes time steps of up to 1 ms; at tt it then reads -0.65 and
+-19.21 mV (`signoff sim`), against -0.45 and -18.97 mV with 50 us steps in the whole run.
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_low | Bench |
 |---|---|---|---|---|---|---|
-| Tone gain at 1 kHz with supply square wave | 42 to 46 dB | 44.02 | 44.12 | 43.54 | 43.76 | `tone` |
-| Gain at 1 kHz, full band | 42 to 46 dB | 44.04 | 44.16 | - | 43.75 | `ac`, lfp 0 |
-| Lower corner, full band | at most 1 Hz | 0.0060 | 0.00027 | - | 0.133 | `ac`, lfp 0 |
-| Lower corner, field-potential band | at most 1 Hz | - | - | 0.29 | 0.134 | `ac`, lfp 1 |
-| Upper corner, full band | at least 7.3 kHz | 10.18 | 12.57 | - | 7.67 | `ac`, lfp 0 |
-| Upper corner, field-potential band | 200 to 400 Hz | - | - | 367 | 283 | `ac`, lfp 1 |
-| Input noise, 10 Hz to 7.5 kHz | at most 5 uV | 17.0 | 15.9 | - | 12.4 | `noise` |
-| Supply rejection at 1 kHz | at least 50 dB | 57.95 | 58.42 | - | 56.47 | `psrr` |
-| Power, full band | at most 60 uW | 37.2 | | | | `power`, lfp 0 |
-| Power, field-potential band (stretch) | at most 15 uW | - | | | | `power`, lfp 1 |
-| Gain-loop margin, full band, settle low and high | at least 45 deg | 86.7, 78.6 | 85.8, 77.1 | - | - | `lg_main`, lfp 0 |
-| Gain-loop margin, field-potential band, settle low and high | at least 45 deg | - | - | 111.6, 110.3 | 107.4, 106.5 | `lg_main`, lfp 1 |
-| Servo-loop margin, full band, settle low and high | at least 45 deg | 92.7, 72.7 | 93.6, 71.3 | - | - | `lg_servo`, lfp 0 |
-| Servo-loop margin, field-potential band, settle low and high | at least 45 deg | - | - | 93.9, 82.9 | 91.6, 83.8 | `lg_servo`, lfp 1 |
-| Buffer margin, full band | at least 45 deg | 79.6 | 86.0 | 68.1 | - | `lg_buffer`, lfp 0 |
-| Buffer margin, field-potential band | at least 45 deg | - | - | 62.9 | 69.0 | `lg_buffer`, lfp 1 |
-| Power-up to `out` within 50 mV of `vref` | at most 50 ms | - | 16.6 | - | - | `startup` |
-| Output step when settle falls (project row) | within 25 mV | - | 16.7 | - | | `startup` |
-| Largest departure after settle falls (project row) | within 50 mV | - | 29.5 | - | | `startup` |
-| Recovery after a 2 ms overload, +200 and -200 mV (project row) | at most 10 ms | - | 0.50, - | - | | `overload` |
-| Recovery after a range change (project row) | at most 10 ms | - | | | | `range` |
+| Tone gain at 1 kHz with supply square wave | 42 to 46 dB | 44.17 | 44.25 | 43.36 | 43.89 | `tone` |
+| Tone gain, field-potential band (stretch) | 27 to 38 dB | 33.73 | 34.88 | 34.15 | 32.55 | `tone`, lfp 1 |
+| Gain at 1 kHz, full band | 42 to 46 dB | 44.20 | 44.28 | 43.41 | 43.93 | `ac`, lfp 0 |
+| Lower corner, full band | at most 1 Hz | 0.037 | 0.0057 | 0.80 | 0.54 | `ac`, lfp 0 |
+| Lower corner, field-potential band | at most 1 Hz | 0.029 | 0.0047 | 0.81 | 0.50 | `ac`, lfp 1 |
+| Upper corner, full band | at least 7.3 kHz | 12.39 | 15.07 | 12.44 | 8.85 | `ac`, lfp 0 |
+| Upper corner, field-potential band | 200 to 400 Hz | 322 | 388 | 352 | 254 | `ac`, lfp 1 |
+| Input noise, 10 Hz to 7.5 kHz | at most 5 uV | 4.84 | 4.49 | 5.72 | 5.60 | `noise` |
+| Supply rejection at 1 kHz | at least 50 dB | 56.57 | 57.77 | 50.95 | 53.08 | `psrr` |
+| Power, full band | at most 60 uW | 52.6 | | | | `power`, lfp 0 |
+| Power, field-potential band (stretch) | at most 15 uW | 13.5 | | | | `power`, lfp 1 |
+| Output less `vref`, +20 and -20 mV electrode offset | within 50 mV | -0.5, -19.0 | -13.4, -36.1 | 37.5, 10.4 | 26.6, 3.4 | `offset`, 150 ms after release |
+| Gain-loop margin, full band, settle low and high | at least 45 deg | 86.4, 66.7 | 86.1, 72.0 | 79.6, 66.9 | 75.2, 69.5 | `lg_main`, lfp 0 |
+| Gain-loop margin, field-potential band, settle low and high | at least 45 deg | 91.5, 80.2 | 94.9, 82.9 | 84.6, 91.1 | 74.0, 86.6 | `lg_main`, lfp 1 |
+| Servo-loop margin, full band, settle low and high | at least 45 deg | 89.2, 65.0 | 90.1, 70.2 | 79.3, 64.1 | 75.0, 66.3 | `lg_servo`, lfp 0 |
+| Servo-loop margin, field-potential band, settle low and high | at least 45 deg | 89.2, 54.9 | 90.2, 59.1 | 82.6, 60.9 | 70.0, 56.4 | `lg_servo`, lfp 1 |
+| Buffer margin, full band and field-potential band | at least 45 deg | 77.3, 67.4 | 83.5, 69.8 | 64.5, 63.0 | 78.4, 68.0 | `lg_buffer` |
+| Power-up to `out` within 50 mV of `vref` | at most 50 ms | 14.4 | 14.2 | 22.0 | 39.6 | `startup` |
+| Output step when settle falls, full and field-potential band (project row) | within 25 mV | 0.02, 1.21 | -0.04, 1.42 | 0.38, 1.12 | 1.03, 0.89 | `release` |
+| Largest departure over 50 ms after settle falls, both bands (project row) | within 50 mV | 5.9, -6.7 | -14.8, -16.6 | 34.1, 4.6 | 30.6, 6.0 | `release` |
+| Recovery after a 2 ms overload, +200 and -200 mV (project row) | at most 10 ms | 1.25, 5.35 | 2.45, 2.05 | 0.44, 14.85 | | `overload`, `signoff sim` |
+| Recovery after a range change (project row) | at most 10 ms | 2.5 | | | | `range` |
+| Model's 1 kHz gain against the channel's | within 0.5 dB | 0.0008 | - | - | 0.0051 | `model` |
 
-The `offset` bench gives `out` less `vref` of -2.2 mV at tt and -1.3 mV at ss_cold for an electrode offset of
-+20 mV. The -20 mV runs at those corners and every run at ff_hot and ff_hot_low end in a transient operating
-point after the hold. Over 30 mismatch samples at tt one stops on a time step too small and one ends at
-+724 mV, and the other 28 give a sigma of 20.9 mV against a stretch limit of 10 mV. `doc/noise.rst` splits
-the noise by block.
+The offset sigma over 30 mismatch samples at tt is 3.05 mV against a stretch limit of 10 mV. `make equilibrium`,
+with the servo's capacitors scaled down 100 times and a 1 s record, ends at +13.7, -6.1 and +56.3 mV at tt,
+ss_cold and ff_hot with +20 mV of electrode offset, 14.2, 7.3 and 18.9 mV from the `offset` bench, which reads
+the channel 150 ms after release. The noise table splits the noise by block and device group at each corner.
 
-The same run gives the control logic's rows. Its reset test leaves no unknown output, and the stock flow
-routes it with no violation, 7998.9 ns of setup slack at the slow corner and 0.124 ns of hold slack at the fast
-one, both with a 5 % derate (`logic`, `flow`, RTL and its routed netlist). Around the model, with its default
-parameters from the ff_hot_low fit, the logic bench makes 30 checks and 10 of them fail (section 4). The
-model's 1 kHz gain is within 0.037 dB of the transistor channel's at ff_hot_low (`model`, model against
-schematic). At tt and ss_cold its preamp block finds no balance in the field-potential band, and at ff_hot the
-channel deck finds no held state, so those three runs give no figure.
+The same run gives the control logic's rows. Its reset test leaves no unknown output, the logic bench makes 30
+checks around the channel model with no failure, and the stock flow routes the logic with no violation,
+7998.6 ns of setup slack at the slow corner and 0.128 ns of hold slack at the fast one, both with a 5 % derate
+(`logic`, `flow`, RTL and its routed netlist). The planted faults `divider_length` and `under_ignored` are
+caught; `injection_reference` is not (section 4).
 
 The drawn preamplifier alone (`signoff run signoff/preamp.toml`) has no DRC error, matches its schematic, and
-gives a transconductance from `in` to `vo1` of 136.5 uS at tt, 148.8 at ss_cold, 120.1 at ff_hot and 120.0 at
-ff_hot_low against at least 105 uS, all from its extracted netlist. Its area is 70,372 um^2.
+passes its transconductance row from its extracted netlist. Its area is 77,691 um^2.
 
-The longest single bench run is `tone` at tt, 43.1 s of CPU time (`signoff sim signoff/kedbandpreamp.toml
-tone --corner tt`); `startup` at tt took 30.0 s, the four `lg_servo` runs at tt 107.6 s together and `noise`
-at tt 38.7 s. `.ci/run` on a clean clone with an empty HOME took 1017 s of wall time and 121 minutes of CPU
-time on 8 cores at the commit that added the control logic, its flow and the model. Nearly all of it
-is the two `signoff run`s. Each CI run prints its own time on its closing line.
+The whole `signoff run signoff/kedbandpreamp.toml` took 30.2 minutes of wall time and 190 minutes of CPU time
+on 8 cores, 23.7 minutes of it in the benches; the 30 `offset` mismatch samples, then run with 50 us steps,
+were the largest share. The
+longest single bench run is `tone` in the field-potential band at tt, about 3 minutes of CPU time. Each CI run
+prints its own time on its closing line.
 
 ## 4 Open items
 
-The channel meets its tone row at every corner and its power row, and every loop margin that has a figure.
-Five faults stand out.
+The channel meets every binding row at tt and ss_cold, and every loop margin, band edge, supply rejection,
+start-up and release row at every corner. The open items are listed below.
 
-1. The first cut's servo is wrong for a DC-coupled channel. Its figures come from a state found with settle
-   high and then held. Released at tt, the free channel drifted +110 mV in 0.25 s and was still rising, and
-   its 0.09 um^2 input pair gives over 90 % of the noise, 17.0 uV at tt against 5 uV. After power-up it
-   leaves `out` at its lower rail at tt, ff_hot and ff_hot_low (S14). The servo of the revised plan is not
-   built yet: three drafts and two studies reached no working state at every corner (`doc/design_notes.rst`,
-   S8 to S13 and S16).
-2. The input pair's gate current, 56 to 307 pA over the corners, charges the electrode's 3100 pF through its
-   85 MOhm for 0.26 s after power-up, which moves `out` by volts unless the servo follows it. This binds the
-   startup and release rows whatever the servo (S17).
-3. At ff_hot in full band, and at tt and ss_cold in the field-potential band, the benches find no state
-   (section 5), so those rows give no figure.
-4. The binding rows still simulate the schematic preamplifier. With the extracted one, the whole run took more
-   than 38 minutes.
+1. Noise is 5.72 uV at ff_hot and 5.60 uV at ff_hot_low against 5 uV. The preamp and its bias give over 85 %
+   of it (noise table, design notes P17).
+2. After a -200 mV overload the output takes 14.85 ms to return within 50 mV at ff_hot, against 10 ms
+   (design notes, S29).
+3. The model bench gives no figure at ss_cold and ff_hot, where one of its block decks finds no operating
+   point (design notes, K11).
+4. The free channel's own DC state, from `make equilibrium`, lies 14.2 and 18.9 mV from the `offset` bench at
+   tt and ff_hot, and at ff_hot 56.3 mV from `vref`, past the offset limit. The net current at `vint` pulls
+   out of it there (design notes, S30).
+5. The planted fault `injection_reference` cannot be drawn: the layout script finds no device for the port
+   that the slip leaves bare (design notes, D8). It stays a listed miss.
+6. `vpr` does not set `R_p`, no deadband stage was built, and the field-potential band does not lower `f_low`
+   (design notes, S24, S28). The crossings and the model's long records have not been run on the present
+   channel, and the datasheet is not written.
+7. `.ci/run` takes just over 30 minutes on 8 cores.
 
-5. In the field-potential band the preamplifier's start-up circuit does not release at tt and ss_cold (S18),
-   so the model bench finds no balance there, and around the model's ff_hot_low fit the logic bench misses
-   10 of its 30 checks, because the output is still off its window where they read it (S17, S18).
-
-The planted circuit fault that moves a figure of the model is not built yet. `signoff/pending` lists each
-open item with its reason.
+`signoff/pending` lists each open item with its reason.
 
 ## 5 Simulation method
 
-ngspice finds no operating point with the pseudo-resistor gates on `vpr`, where the servo's nodes rest on
-femtoampere currents, and with settle high it finds one only in some runs. Every bench therefore first finds
-the settle-mode state by bisection on `vlp`, held through 1 Ohm, until `vint` equals `vlp`. It then holds the
-servo's state nodes `vint`, `sum`, `vlp` and `replica` through 1e22 H, which is a short at DC and open at every
-frequency swept, and sets settle to the bench's level. In a transient the held inductors carry their operating
-currents, at most a few picoamperes. The figures are therefore those of the channel just after settle falls.
-A bench fails where the bisection leaves `out` more than 100 mV from `vref`, or where ngspice falls back to a
-transient operating point after the hold.
+Every bench solves its operating point with `settle` high. The `R_p` stack is then shorted, the servo is
+proportional, and ngspice solves the channel directly, with GMIN of 1e-18 S so that the solver's own
+conductances stay off `vint`, and ABSTOL of 1e-16 A, or 1e-14 A in the transient benches, whose free channel
+took sub-microsecond steps throughout at 1e-16 A. A bench whose operating point falls back to ngspice's transient one
+fails. The transient benches then let `settle` fall through its driver at 10 us and judge the free channel,
+with no pin anywhere. The settle switch opens over about 30 ms, so `tone`, `offset`, `overload` and `range` do
+their work after 60 ms. The small-signal benches (`ac`, `noise`, `psrr` and the loop-gain benches) hold
+`vint` alone at its settle level through 1e22 H, a short at DC and open at every swept frequency, and set
+`settle` to their own level. `release` bounds the step and drift between the settle state and the free
+channel at every corner, and `make equilibrium` gives the free channel's own DC state.
 
 ## 6 Documents
 
-`doc/design_review.rst` keeps the review of the plan, of the revised servo and of the first landing, with the
-runs that cover each case. `doc/design_notes.rst` keeps each design failure met while building, with its cause
-and fix. `doc/noise.rst` gives the channel's noise by block. `doc/preamp_layout.png` shows the drawn
-preamplifier.
+The design review keeps each review of the plan and of the landings, with the run that covers each case. The
+design notes keep each design failure met while building, with its cause and fix. The noise table gives the
+channel's noise by block and device group at each corner.
