@@ -9,7 +9,7 @@
 .param overload_amplitude = 200m
 .param overload_start     = 65m
 .param overload_length    = 2m
-.param settle_again       = {overload_start + 20u}
+.param settle_again       = {overload_start + 1.02m}
 .param settle_again_stop  = {overload_start + overload_length + 6m}
 
 * This deck resolves currents to 1e-14 A, its operating point included. At
@@ -20,9 +20,10 @@ xchannel vdd 0 in vref vpr iref lfp settle ovl under out channel
 
 * The operating point is solved with settle high and settle falls 10 us into
 * the record. The overload comes at 65 ms, once the settle switch has opened.
-* settle then follows the control logic's overload timer: it rises two 10 us
-* clocks after the overload starts and falls 6 ms after it ends, the 5 ms
-* settle count after out is back inside its window. The record runs 37 ms past
+* settle then follows the control logic's overload timer: it rises when the
+* overload has lasted its 1 ms count, two 10 us clocks of synchroniser later,
+* and falls 6 ms after the overload ends, the 5 ms settle count after out is
+* back inside its window. The record runs 37 ms past
 * that release, through the switch's slow opening. The logic bench judges the
 * timer itself.
 .control

@@ -405,8 +405,11 @@ The notes of the servo and the overload comparator are listed below.
        `drive` above `vint` the `R_p` stack, its gates on `drive`, returns only its saturation current of a
        few femtoamperes, so the loop ran `drive` to its rail and `vint` sagged 3 mV, which the injection path
        carries to `out` at about 20 times.
-     - The follower is a minimum 0.15/0.13 um device. The same target then ended at +3.3 mV at tt, and the
-       net current at `vint` pushes in, the direction the stack returns by conducting forward.
+     - The follower is a minimum 0.15/0.13 um device. With it, and with the NMOS settle switch removed, the
+       same target ended at +3.3 mV at tt (scratch run), the net current at `vint` pushing in, the direction
+       the stack returns by conducting forward. Its sink is 1.2 nA, since at 60 nA its gate-source voltage
+       left `drive` at its ceiling at ss_cold with -20 mV of electrode offset. With the NMOS switch back
+       (S27) the target ends at +13.7 mV at tt (S30).
    * - S27
      - With the NMOS settle switch removed, the `startup` bench stopped on a time step too small at `vref`
        3 us into the supply ramp at tt and ff_hot_low.
@@ -419,9 +422,9 @@ The notes of the servo and the overload comparator are listed below.
      - `lfp` lowered the current that sets the `R_lp` gates three times, so `f_lp` fell about three times
        while `f_low` did not.
      - The step is now 1.5 times, 1 nA in both ranges and 0.5 nA more in full band. The margin rose to
-       53.8 deg. The peaking still moves the upper edge, read against the peak, to 133 Hz there, against
-       about 270 Hz against the midband gain. Lowering `f_low` with `lfp` as well, by a switched
-       capacitor on `vint` or a raised `R_p`, is not built.
+       53.8 deg, and with the follower's sink at 1.2 nA (S26) to 70.0 deg in the whole run, where the
+       upper edge there is 254 Hz. Lowering `f_low` with `lfp` as well, by a switched capacitor on `vint`
+       or a raised `R_p`, is not built.
    * - S29
      - After -200 mV the `overload` bench gave a recovery of 14.4 ms at ff_hot, against at most 10 ms, and
        5.1 ms at tt (whole run, extracted preamp), and 14.85 and 5.35 ms with 100 us overload edges
@@ -595,8 +598,8 @@ The notes of the drawn preamplifier, made with `make layout` and checked with
        field-potential band's to 183 Hz (whole run, extracted preamp), from 7.53 kHz and 207 Hz on the
        schematic.
      - The drawn `vo1`, with the bottom plates of the switched `C_lfp`, adds about 2 pF to `C_band`.
-     - `C_band` is four 2.5 pF units and `C_lfp` four 4.4 pF units, so the full band's edge at ff_hot_low
-       is 7.90 kHz (`ac`, extracted preamp).
+     - `C_band` is four 2.5 pF units and `C_lfp` four 4.4 pF units. The whole run of the present channel
+       then gave 8.85 kHz and 254 Hz at ff_hot_low (`ac`, extracted preamp).
    * - D8
      - With the preamp simulated from its layout, both planted circuit faults stopped in their build, since
        the patched schematic no longer matched the drawn preamp.
