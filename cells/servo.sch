@@ -115,7 +115,7 @@ C {lab_pin.sym} 1480 400 0 1 {name=l62 lab=vdd}
 T {nand, hold while ovl and not settle} 1520 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1880 400 0 0 {name=MH2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1900 370 0 1 {name=l63 lab=vdd}
-C {lab_pin.sym} 1860 400 0 0 {name=l64 lab=settle_fast_n}
+C {lab_pin.sym} 1860 400 0 0 {name=l64 lab=settle_n}
 C {lab_pin.sym} 1900 430 0 1 {name=l65 lab=hold_n}
 C {lab_pin.sym} 1900 400 0 1 {name=l66 lab=vdd}
 T {nand} 1940 330 0 0 0.2 0.2 {}
@@ -127,7 +127,7 @@ C {lab_pin.sym} 2320 400 0 1 {name=l70 lab=vss}
 T {nand} 2360 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=MH4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 570 0 1 {name=l71 lab=nand_middle}
-C {lab_pin.sym} 180 600 0 0 {name=l72 lab=settle_fast_n}
+C {lab_pin.sym} 180 600 0 0 {name=l72 lab=settle_n}
 C {lab_pin.sym} 220 630 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} 220 600 0 1 {name=l74 lab=vss}
 T {nand} 260 530 0 0 0.2 0.2 {}
@@ -143,7 +143,7 @@ C {lab_pin.sym} 1020 600 0 0 {name=l80 lab=hold_n}
 C {lab_pin.sym} 1060 630 0 1 {name=l81 lab=gate_p}
 C {lab_pin.sym} 1060 600 0 1 {name=l82 lab=vdd}
 T {stack gates to vdd in hold over about 10 us; a fast edge stopped the overload bench} 1100 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 600 0 0 {name=MS l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 600 0 0 {name=MS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 570 0 1 {name=l83 lab=drive}
 C {lab_pin.sym} 1440 600 0 0 {name=l84 lab=settle_n}
 C {lab_pin.sym} 1480 630 0 1 {name=l85 lab=vint}
@@ -184,7 +184,7 @@ C {lab_pin.sym} 1460 770 0 1 {name=l107 lab=vref}
 C {lab_pin.sym} 1460 830 0 1 {name=l108 lab=vint}
 T {C_int 150 pF; vint on the second terminal, off the 55 mOhm of the first} 1520 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1880 800 0 0 {name=MF l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1900 770 0 1 {name=l109 lab=follow_drain}
+C {lab_pin.sym} 1900 770 0 1 {name=l109 lab=vdd}
 C {lab_pin.sym} 1860 800 0 0 {name=l110 lab=vint}
 C {lab_pin.sym} 1900 830 0 1 {name=l111 lab=follow}
 C {lab_pin.sym} 1900 800 0 1 {name=l112 lab=vss}
@@ -395,29 +395,5 @@ C {sg13g2_pr/cap_cmim.sym} 1880 2300 0 0 {name=CS1 model=cap_cmim w=115u l=115u 
 C {lab_pin.sym} 1880 2270 0 1 {name=l316 lab=vss}
 C {lab_pin.sym} 1880 2330 0 1 {name=l317 lab=settle_n}
 T {20 pF; settle_n on the second terminal} 1940 2230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2500 0 0 {name=MFC l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 2470 0 1 {name=l348 lab=vdd}
-C {lab_pin.sym} 1020 2500 0 0 {name=l349 lab=level_up}
-C {lab_pin.sym} 1060 2530 0 1 {name=l350 lab=follow_drain}
-C {lab_pin.sym} 1060 2500 0 1 {name=l351 lab=vss}
-T {follower drain a gate-source voltage under level_up, near vint; on vdd its gate pushed 0.4 pA into vint at ff_hot. A gate that follows drive bypasses R_p through the follower's drain feedback} 1100 2430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 2500 0 0 {name=MSC l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 2470 0 1 {name=l352 lab=settle_n}
-C {lab_pin.sym} 1440 2500 0 0 {name=l353 lab=drive}
-C {lab_pin.sym} 1480 2530 0 1 {name=l354 lab=drive}
-C {lab_pin.sym} 1480 2500 0 1 {name=l355 lab=vdd}
-T {stops the switch gate about 0.4 V above drive; on vdd it pushed 0.6 pA into vint at ff_hot} 1520 2430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 2500 0 0 {name=MI3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1900 2470 0 1 {name=l356 lab=vdd}
-C {lab_pin.sym} 1860 2500 0 0 {name=l357 lab=settle}
-C {lab_pin.sym} 1900 2530 0 1 {name=l358 lab=settle_fast_n}
-C {lab_pin.sym} 1900 2500 0 1 {name=l359 lab=vdd}
-T {fast inverter for the hold} 1940 2430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 2500 0 0 {name=MI4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 2470 0 1 {name=l360 lab=settle_fast_n}
-C {lab_pin.sym} 2280 2500 0 0 {name=l361 lab=settle}
-C {lab_pin.sym} 2320 2530 0 1 {name=l362 lab=vss}
-C {lab_pin.sym} 2320 2500 0 1 {name=l363 lab=vss}
-T {fast inverter} 2360 2430 0 0 0.2 0.2 {}
 T {vpr is not connected yet. The R_p gates sit on drive, the zero-offset case.} -400 -560 0 0 0.3 0.3 {}
 T {The injection gate leaks 5 to 100 pA into vlp. R_lp carries it to follow, and the loop absorbs the drop.} -400 -520 0 0 0.3 0.3 {}

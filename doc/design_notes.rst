@@ -427,7 +427,8 @@ The notes of the servo and the overload comparator are listed below.
        or a raised `R_p`, is not built.
    * - S29
      - After -200 mV the `overload` bench gave a recovery of 14.4 ms at ff_hot, against at most 10 ms, and
-       5.1 ms at tt (whole run, extracted preamp), and 14.85 and 5.35 ms with 100 us overload edges
+       5.1 ms at tt (whole run, extracted preamp), 14.85 and 5.35 ms with 100 us overload edges, and 12.35
+       and 3.15 ms once `settle` rose after the control logic's 1 ms overload count instead of after 20 us
        (`signoff sim`).
      - Not traced. Below its window `out` raises `under`, which does not hold the servo, so the settle loop
        may drive `vlp` away through the overload and bring it back through `R_lp` alone.
@@ -435,11 +436,25 @@ The notes of the servo and the overload comparator are listed below.
    * - S30
      - `make equilibrium` ended at +13.7, -6.1 and +56.3 mV at tt, ss_cold and ff_hot with +20 mV of
        electrode offset, where the `offset` bench reads -0.5, -13.4 and +37.5 mV 150 ms after release.
-     - At tt and ff_hot the free channel settles with `drive` above `vint`, so the net current at `vint` pulls
-       out of it and the `R_p` stack returns it only near its saturation. The NMOS settle switch's gate,
-       0.6 V under its channel in normal mode, is the likely source; its current was not simulated alone.
+     - Current pushed into `vint`, 0.94 pA at ff_hot with `vint` held at its settle level (scratch operating
+       points with one device removed at a time): 0.61 pA from the PMOS settle switch, its gate on `vdd`,
+       0.37 pA from the follower, its drain on `vdd`, and 0.02 pA drawn by the NMOS settle switch. The loop
+       returns it through `R_p` with `drive` under `vint`, which moves `out` up by that drop over A_d.
      - Open. tt and ff_hot differ from the bench by 14.2 and 18.9 mV, and ff_hot's equilibrium lies 6 mV past
-       the offset limit.
+       the offset limit. The fix of S31 was taken back.
+   * - S31
+     - A fix for S30 stopped the PMOS switch's gate about 0.4 V above `drive` with a diode-connected PMOS,
+       made the switch 1 um long, cascoded the follower's drain from `level_up`, and took the hold from a
+       fast inverter. The current at `vint` fell to 9 fA at tt and 88 fA at ff_hot, and `make equilibrium`
+       ended at +2.5, -14.9 and +28.7 mV. The next whole run, though, lost the full band's upper edge at
+       ff_hot_low (673 Hz), the gain and servo margins there in the field-potential band (41.5 and 42.0 deg),
+       the `startup` run at tt (a time step too small at `vref` 3 us into the ramp), an `lg_buffer` run at
+       ss_cold and the -200 mV `overload` run at ff_hot.
+     - Not traced. Two drafts before it failed too: with the switch gate 0.25 V above `drive` the switch
+       still conducted (2.5 pA at ff_hot), and with the cascode's gate a PMOS follower's voltage above
+       `drive` the minimum follower's drain feedback carried `drive` to `follow`, bypassing `R_p`, and
+       `f_low` rose to 8.3 Hz at ss_cold (`ac`).
+     - Taken back for this landing; the servo is the one of S26 to S29.
 
 5 Simulation
 ============

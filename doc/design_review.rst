@@ -108,6 +108,9 @@ test or run that covers it, and that run's figure once it exists.
        step too small at `vref` at the overload's onset, 65 ms, and gives no figure. With the edges lengthened
        to 100 us, a rerun of both signs at ss_cold gave 2.45 and 2.05 ms (`overload`, ss_cold, `signoff sim`,
        from the extracted preamp), and -200 mV gave 5.35 ms at tt and 14.85 ms at ff_hot (design notes, S29).
+       With `settle` then raised after the control logic's 1 ms overload count, `signoff sim` gave 0.75 and
+       3.15 ms at tt, 1.35 and 1.35 ms at ss_cold, and 0.55 and 12.35 ms at ff_hot, still over the limit
+       there.
    * - R8
      - A range change with a strong-inversion injection tail shifts `out` by about 1.6 V.
      - serious

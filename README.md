@@ -101,7 +101,8 @@ names its bench and corner. Every operating point is solved with `settle` high; 
 `settle` at 10 us and judge the free channel, and the small-signal benches hold `vint` at its settle level
 (section 5). A dash marks a run that gave no figure. The overload figures come from `signoff sim
 signoff/kedbandpreamp.toml overload` at each corner after the overload's edges were lengthened to 100 us
-(design notes, C15). The `offset` bench now takes time steps of up to 1 ms; at tt it then reads -0.65 and
+(design notes, C15) and `settle` was made to rise, as the control logic raises it, once the overload has
+lasted its 1 ms count. The `offset` bench now takes time steps of up to 1 ms; at tt it then reads -0.65 and
 -19.21 mV (`signoff sim`), against -0.45 and -18.97 mV with 50 us steps in the whole run.
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_low | Bench |
@@ -126,7 +127,7 @@ signoff/kedbandpreamp.toml overload` at each corner after the overload's edges w
 | Power-up to `out` within 50 mV of `vref` | at most 50 ms | 14.4 | 14.2 | 22.0 | 39.6 | `startup` |
 | Output step when settle falls, full and field-potential band (project row) | within 25 mV | 0.02, 1.21 | -0.04, 1.42 | 0.38, 1.12 | 1.03, 0.89 | `release` |
 | Largest departure over 50 ms after settle falls, both bands (project row) | within 50 mV | 5.9, -6.7 | -14.8, -16.6 | 34.1, 4.6 | 30.6, 6.0 | `release` |
-| Recovery after a 2 ms overload, +200 and -200 mV (project row) | at most 10 ms | 1.25, 5.35 | 2.45, 2.05 | 0.44, 14.85 | | `overload`, `signoff sim` |
+| Recovery after a 2 ms overload, +200 and -200 mV (project row) | at most 10 ms | 0.75, 3.15 | 1.35, 1.35 | 0.55, 12.35 | | `overload`, `signoff sim` |
 | Recovery after a range change (project row) | at most 10 ms | 2.5 | | | | `range` |
 | Model's 1 kHz gain against the channel's | within 0.5 dB | 0.0008 | - | - | 0.0051 | `model` |
 
@@ -157,13 +158,14 @@ start-up and release row at every corner. The open items are listed below.
 
 1. Noise is 5.72 uV at ff_hot and 5.60 uV at ff_hot_low against 5 uV. The preamp and its bias give over 85 %
    of it (noise table, design notes P17).
-2. After a -200 mV overload the output takes 14.85 ms to return within 50 mV at ff_hot, against 10 ms
+2. After a -200 mV overload the output takes 12.35 ms to return within 50 mV at ff_hot, against 10 ms
    (design notes, S29).
 3. The model bench gives no figure at ss_cold and ff_hot, where one of its block decks finds no operating
    point (design notes, K11).
 4. The free channel's own DC state, from `make equilibrium`, lies 14.2 and 18.9 mV from the `offset` bench at
-   tt and ff_hot, and at ff_hot 56.3 mV from `vref`, past the offset limit. The net current at `vint` pulls
-   out of it there (design notes, S30).
+   tt and ff_hot, and at ff_hot 56.3 mV from `vref`, past the offset limit. The current pushed into `vint`,
+   0.94 pA at ff_hot from the settle switch's gate and the follower's drain, is the cause; a fix that cut it
+   to 88 fA broke other rows and was taken back (design notes, S30, S31).
 5. The planted fault `injection_reference` cannot be drawn: the layout script finds no device for the port
    that the slip leaves bare (design notes, D8). It stays a listed miss.
 6. `vpr` does not set `R_p`, no deadband stage was built, and the field-potential band does not lower `f_low`
