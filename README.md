@@ -148,8 +148,10 @@ passes its transconductance row from its extracted netlist. Its area is 77,691 u
 The whole `signoff run signoff/kedbandpreamp.toml` took 30.2 minutes of wall time and 190 minutes of CPU time
 on 8 cores, 23.7 minutes of it in the benches; the 30 `offset` mismatch samples, then run with 50 us steps,
 were the largest share. The
-longest single bench run is `tone` in the field-potential band at tt, about 3 minutes of CPU time. Each CI run
-prints its own time on its closing line.
+longest single bench run is `tone` in the field-potential band at tt, about 3 minutes of CPU time. `.ci/run`
+on a clean clone with an empty HOME took 1879 s of wall time and 188 minutes of CPU time on 8 cores at the
+commit that took the leakage fix back (SIGNOFF OPEN for the channel, SIGNOFF PASS for the drawn preamp). Each
+CI run prints its own time on its closing line.
 
 ## 4 Open items
 
@@ -171,7 +173,7 @@ start-up and release row at every corner. The open items are listed below.
 6. `vpr` does not set `R_p`, no deadband stage was built, and the field-potential band does not lower `f_low`
    (design notes, S24, S28). The crossings and the model's long records have not been run on the present
    channel, and the datasheet is not written.
-7. `.ci/run` takes just over 30 minutes on 8 cores.
+7. `.ci/run` takes 31 minutes on 8 cores, against an aim of 30.
 
 `signoff/pending` lists each open item with its reason.
 
