@@ -100,7 +100,7 @@ crossings: netlists
 EQUILIBRIUM_CORNERS := tt ss_cold ff_hot
 
 # C_int and C_lp scaled down 100 times in area, so that the normal-mode loop
-# settles within the 1 s record of benches/equilibrium.sp.
+# settles within the offset bench's record when it reads the channel at 1 s.
 build/equilibrium/servo.spice: build/netlist/servo.spice
 	@mkdir -p $(dir $@)
 	sed -e 's/^\(XCI .*\) w=316u l=316u/\1 w=31.6u l=31.6u/' \
@@ -109,7 +109,7 @@ build/equilibrium/servo.spice: build/netlist/servo.spice
 
 equilibrium: netlists layout build/equilibrium/servo.spice
 	@for corner in $(EQUILIBRIUM_CORNERS); do for offset in 20m -20m; do \
-	    signoff sim sweeps/equilibrium.toml equilibrium --corner $$corner --at electrode_offset=$$offset \
+	    signoff sim sweeps/equilibrium.toml equilibrium --corner $$corner --at electrode_offset=$$offset --at read_at=1 \
 	        --out build/signoff/equilibrium.$$corner.$$offset | grep -v '^Not a sign-off'; \
 	done; done
 

@@ -23,9 +23,8 @@ xchannel vdd 0 in vref vpr iref lfp settle ovl under out channel
 * settle then follows the control logic's overload timer: it rises when the
 * overload has lasted its 1 ms count, two 10 us clocks of synchroniser later,
 * and falls 6 ms after the overload ends, the 5 ms settle count after out is
-* back inside its window. The record runs 37 ms past
-* that release, through the switch's slow opening. The logic bench judges the
-* timer itself.
+* back inside its window. The record runs 37 ms past that release, through the
+* switch's slow opening. The logic bench judges the timer itself.
 .control
 set num_threads=1
 set wr_singlescale

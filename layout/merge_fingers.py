@@ -29,7 +29,6 @@ def number(text):
 
 def merge(lines):
     devices = {}
-    order = []
     kept = []
     for line in lines:
         fields = line.split()
@@ -44,9 +43,8 @@ def merge(lines):
         first, second = sorted((drain, source))
         key = (model, values["l"], gate, bulk, first, second)
         if key not in devices:
-            devices[key] = {"w": 0.0, "ng": 0, "area": {first: 0.0, second: 0.0},
+            devices[key] = {"index": len(devices), "w": 0.0, "ng": 0, "area": {first: 0.0, second: 0.0},
                             "perimeter": {first: 0.0, second: 0.0}}
-            order.append(key)
             kept.append(("device", key))
         device = devices[key]
         device["w"] += number(values["w"])
@@ -56,19 +54,19 @@ def merge(lines):
         device["area"][source] += number(values["as"])
         device["perimeter"][source] += number(values["ps"])
     out = []
-    for index, (kind, item) in enumerate(kept):
+    for kind, item in kept:
         if kind == "line":
             out.append(item)
             continue
         model, length, gate, bulk, first, second = item
         device = devices[item]
         out.append(
-            f"XM{order.index(item)} {first} {gate} {second} {bulk} {model} "
+            f"XM{device['index']} {first} {gate} {second} {bulk} {model} "
             f"w={device['w']:.6g} l={length} ng={device['ng']} "
             f"ad={device['area'][first]:.6g} pd={device['perimeter'][first]:.6g} "
             f"as={device['area'][second]:.6g} ps={device['perimeter'][second]:.6g} "
             f"pre_layout=0\n")
-    return out, sum(devices[key]["ng"] for key in order), len(order)
+    return out, sum(device["ng"] for device in devices.values()), len(devices)
 
 
 def main():
