@@ -31,6 +31,7 @@
 .param overload_amplitude = 0
 .param overload_start   = 1
 .param overload_length  = 2m
+.param vint_hold        = 1
 
 * ------------------------------------------------------------------------------
 * Supply shared with the multiplexer and ADC logic
