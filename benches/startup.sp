@@ -14,6 +14,13 @@
 
 xchannel vdd 0 in vref vpr iref lfp settle ovl under out channel
 
+* Pacing edges every 25 ns over the first 20 us, on a node of their own. While
+* drive sits under the settle switch's threshold, vint floats on C_int, and
+* without them the run stopped on a time step too small 3.3 us into the ramp at
+* tt, with steps held under 2, 1 or 0.5 us alike.
+vpace pace 0 pulse(0 1 0 10n 10n 40n 100n 200)
+rpace pace 0 1k
+
 * No operating point is solved: at zero time every source is at 0 V, and the
 * supply, reference, vpr and iref ramp up in 10 us with settle driven high, as the
 * control logic holds it for its power-on count.

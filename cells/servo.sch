@@ -143,18 +143,12 @@ C {lab_pin.sym} 1020 600 0 0 {name=l80 lab=hold_n}
 C {lab_pin.sym} 1060 630 0 1 {name=l81 lab=gate_p}
 C {lab_pin.sym} 1060 600 0 1 {name=l82 lab=vdd}
 T {stack gates to vdd in hold over about 10 us; a fast edge stopped the overload bench} 1100 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 600 0 0 {name=MS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 600 0 0 {name=MS l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 570 0 1 {name=l83 lab=drive}
-C {lab_pin.sym} 1440 600 0 0 {name=l84 lab=settle_n}
+C {lab_pin.sym} 1440 600 0 0 {name=l84 lab=switch_gate}
 C {lab_pin.sym} 1480 630 0 1 {name=l85 lab=vint}
 C {lab_pin.sym} 1480 600 0 1 {name=l86 lab=drive}
-T {settle switch, well on drive; its slow gate averages the tone on drive as it opens} 1520 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 600 0 0 {name=MSN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1900 570 0 1 {name=l330 lab=vint}
-C {lab_pin.sym} 1860 600 0 0 {name=l331 lab=settle}
-C {lab_pin.sym} 1900 630 0 1 {name=l332 lab=drive}
-C {lab_pin.sym} 1900 600 0 1 {name=l333 lab=vss}
-T {settle switch while the supply ramps and drive sits low; it opens at once, the PMOS slowly} 1940 530 0 0 0.2 0.2 {}
+T {settle switch, well on drive; minimum width for its gate charge, 1 um long, since 10 um cut the settle-mode margin to 36 deg} 1520 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 600 0 0 {name=MP1 l=800u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 570 0 1 {name=l91 lab=drive}
 C {lab_pin.sym} 2280 600 0 0 {name=l92 lab=gate_p}
@@ -184,11 +178,11 @@ C {lab_pin.sym} 1460 770 0 1 {name=l107 lab=vref}
 C {lab_pin.sym} 1460 830 0 1 {name=l108 lab=vint}
 T {C_int 150 pF; vint on the second terminal, off the 55 mOhm of the first} 1520 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1880 800 0 0 {name=MF l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1900 770 0 1 {name=l109 lab=vdd}
+C {lab_pin.sym} 1900 770 0 1 {name=l109 lab=follower_drain}
 C {lab_pin.sym} 1860 800 0 0 {name=l110 lab=vint}
 C {lab_pin.sym} 1900 830 0 1 {name=l111 lab=follow}
 C {lab_pin.sym} 1900 800 0 1 {name=l112 lab=vss}
-T {follower, one minimum gate on vint; 0.3/4 um drew 0.2 to 0.4 pA from it, past what R_p returns} 1940 730 0 0 0.2 0.2 {}
+T {follower, one minimum gate on vint; its drain follows it, so no drain voltage tunnels into it} 1940 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 800 0 0 {name=MFK l=64u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 770 0 1 {name=l113 lab=follow}
 C {lab_pin.sym} 2280 800 0 0 {name=l114 lab=nbias}
@@ -395,5 +389,39 @@ C {sg13g2_pr/cap_cmim.sym} 1880 2300 0 0 {name=CS1 model=cap_cmim w=115u l=115u 
 C {lab_pin.sym} 1880 2270 0 1 {name=l316 lab=vss}
 C {lab_pin.sym} 1880 2330 0 1 {name=l317 lab=settle_n}
 T {20 pF; settle_n on the second terminal} 1940 2230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2500 0 0 {name=MG1 l=128u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 2470 0 1 {name=l334 lab=vdd}
+C {lab_pin.sym} 180 2500 0 0 {name=l335 lab=ibias}
+C {lab_pin.sym} 220 2530 0 1 {name=l336 lab=switch_gate}
+C {lab_pin.sym} 220 2500 0 1 {name=l337 lab=vdd}
+T {0.25 nA pull-up into CS2, so the switch opens over about 30 ms} 260 2430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 2500 0 0 {name=MG2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 2470 0 1 {name=l338 lab=switch_gate}
+C {lab_pin.sym} 600 2500 0 0 {name=l339 lab=settle}
+C {lab_pin.sym} 640 2530 0 1 {name=l340 lab=vss}
+C {lab_pin.sym} 640 2500 0 1 {name=l341 lab=vss}
+T {switch gate to vss in settle} 680 2430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 2700 0 0 {name=CS2 model=cap_cmim w=115u l=115u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 2670 0 1 {name=l358 lab=vss}
+C {lab_pin.sym} 200 2730 0 1 {name=l359 lab=switch_gate}
+T {20 pF; switch_gate on the second terminal} 260 2630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 2500 0 0 {name=MFB l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1900 2470 0 1 {name=l350 lab=follower_drain}
+C {lab_pin.sym} 1860 2500 0 0 {name=l351 lab=follow}
+C {lab_pin.sym} 1900 2530 0 1 {name=l352 lab=vss}
+C {lab_pin.sym} 1900 2500 0 1 {name=l353 lab=follower_drain}
+T {follower drain a source-gate voltage over follow, within 0.1 V of vint} 1940 2430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 2500 0 0 {name=MFS l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 2470 0 1 {name=l354 lab=vdd}
+C {lab_pin.sym} 2280 2500 0 0 {name=l355 lab=ibias}
+C {lab_pin.sym} 2320 2530 0 1 {name=l356 lab=follower_drain}
+C {lab_pin.sym} 2320 2500 0 1 {name=l357 lab=vdd}
+T {about 10 nA, above the follower sink, so MFB always conducts} 2360 2430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 2500 0 0 {name=MGC l=128u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 2470 0 1 {name=l342 lab=switch_gate}
+C {lab_pin.sym} 1020 2500 0 0 {name=l343 lab=drive}
+C {lab_pin.sym} 1060 2530 0 1 {name=l344 lab=drive}
+C {lab_pin.sym} 1060 2500 0 1 {name=l345 lab=vdd}
+T {clamp diode, well on vdd for its threshold: the switch gate rests 0.3 V over drive at ff_hot, 0.45 V at ss_cold} 1100 2430 0 0 0.2 0.2 {}
 T {vpr is not connected yet. The R_p gates sit on drive, the zero-offset case.} -400 -560 0 0 0.3 0.3 {}
 T {The injection gate leaks 5 to 100 pA into vlp. R_lp carries it to follow, and the loop absorbs the drop.} -400 -520 0 0 0.3 0.3 {}

@@ -440,8 +440,7 @@ The notes of the servo and the overload comparator are listed below.
        points with one device removed at a time): 0.61 pA from the PMOS settle switch, its gate on `vdd`,
        0.37 pA from the follower, its drain on `vdd`, and 0.02 pA drawn by the NMOS settle switch. The loop
        returns it through `R_p` with `drive` under `vint`, which moves `out` up by that drop over A_d.
-     - Open. tt and ff_hot differ from the bench by 14.2 and 18.9 mV, and ff_hot's equilibrium lies 6 mV past
-       the offset limit. The fix of S31 was taken back.
+     - The fix of S31 was taken back. The current is cut in S32.
    * - S31
      - A fix for S30 stopped the PMOS switch's gate about 0.4 V above `drive` with a diode-connected PMOS,
        made the switch 1 um long, cascoded the follower's drain from `level_up`, and took the hold from a
@@ -454,7 +453,59 @@ The notes of the servo and the overload comparator are listed below.
        still conducted (2.5 pA at ff_hot), and with the cascode's gate a PMOS follower's voltage above
        `drive` the minimum follower's drain feedback carried `drive` to `follow`, bypassing `R_p`, and
        `f_low` rose to 8.3 Hz at ss_cold (`ac`).
-     - Taken back for this landing; the servo is the one of S26 to S29.
+     - Taken back. S32 cuts the current at its sources instead.
+   * - S32
+     - With -20 mV of electrode offset at ff_hot_low in the field-potential band, f_low was 3.46 Hz with
+       11.4 dB of low-end peaking and a servo margin of 14.9 deg at the free channel's own DC state, and
+       3.45 Hz with `vint` held. At ff_hot f_low reached 1.03 to 1.17 Hz at the free DC state.
+     - Two paths beside `R_p`. With `drive` 0.28 V under `vdd`, the 0.3/0.13 um PMOS settle switch, its gate
+       on `vdd`, conducted: such a switch passes 4.5e9 Ohm with its gate 0.2 V past its channel at ff and
+       70 C (scratch device run). The 0.94 pA pushed into `vint` (S30) returned through `R_p` 80 to 100 mV
+       forward biased, where its incremental resistance is far under its zero-bias value. The NMOS settle
+       switch, gate on `vss`, drew 0.24 pA from `vint` at 0.8 V (scratch held operating point).
+     - The PMOS switch is 0.15/1 um on a gate of its own, raised by 0.25 nA into 20 pF and clamped by a
+       0.15/128 um PMOS diode, well on `vdd`, 0.3 V over `drive` at ff_hot and 0.45 V at ss_cold, or at
+       `vdd` where `drive` nears it. The NMOS switch is removed. The follower's drain sits on a PMOS follower
+       of `follow`, within 0.1 V of `vint`. Held at its settle level, `vint` takes 51 to 68 fA at ff_hot and
+       ff_hot_low, 11 to 16 fA at tt and 2 fA at ss_cold, all pushed in (scratch held operating points).
+       In the whole run the case above gives 0.98 Hz with 65.4 deg of margin at the free DC state and
+       0.93 Hz with `vint` held, and every f_low at ff_hot_low is 0.54 to 0.98 Hz. The follower's noise at
+       ff_hot rose from 2.4 to 3.1 uV^2, and the channel's from 5.72 to 5.79 uV (whole runs).
+   * - S33
+     - In the field-potential band at ff_hot with -20 mV of electrode offset, f_low stays over 1 Hz after
+       S32, 1.10 Hz with `vint` held and 1.16 Hz at the free channel's own DC state. With settle high in
+       that band the servo margin is 42.6 deg at ff_hot_low and 49.5 deg at ff_hot (whole run).
+     - `vref` reaches the channel through its 10 kOhm feed and carries the signal current of R1 and R2,
+       about 3.3 % of `out`. Below the low-pass corner `vlp` follows `vint`, and so `vref`, through the NMOS
+       follower, whose body effect gives it a gain near 0.78, while the injection pair's other gate takes
+       `vref` whole. The pair then feeds the difference back, and the channel's gain with the servo loop open
+       falls about 5.5 dB under 2 Hz. With an ideal settle switch f_low was 0.99 Hz, and with the reference
+       fed through 10 Ohm 0.32 Hz (scratch runs, f_low against the gain at 100 Hz).
+     - Open, after three recorded attempts (scratch runs, free DC state, f_low against the gain at 100 Hz):
+       a 0.15/10 um switch with a two-diode clamp gave 1.06 Hz, the 0.15/1 um switch 1.07 Hz, and `C_int`
+       of 370 um square 1.00 Hz. A shorter settle switch is kept for the settle-mode margin, which the
+       0.15/10 um switch cut to 36 deg at ff_hot.
+   * - S34
+     - With the NMOS settle switch removed, `startup` stopped on a time step too small 3.3 us into the supply
+       ramp at tt, as in S27, whether its step was held under 2, 1 or 0.5 us, and whether it did depended on
+       the order of the servo's devices in the netlist.
+     - While `drive` sits under the PMOS switch's threshold, `vint` floats on `C_int`. A 1e12 Ohm resistor
+       from `vint` to `drive` let the run pass and one of 1e14 Ohm did not (scratch runs). No NMOS can take
+       the place of the switch during the ramp: with its gate on `vss` in normal mode it draws 40 to 240 fA
+       from `vint` at ff_hot, and with its gate clamped 0.3 to 0.45 V under `drive` 35 to 100 fA (scratch
+       held operating points), more than the stack returns.
+     - The startup deck carries pacing edges every 25 ns over the first 20 us on a node of its own, so the
+       solver takes short steps while the supply rises.
+   * - S35
+     - With the switch gate clamped by two stacked PMOS diodes, the held second operating point of
+       `lg_servo` fell back to a transient one at ss_cold in full band and at ff_hot_low with -20 mV (whole
+       run).
+     - Where the clamp cannot reach its level, at ss_cold and where `drive` nears `vdd`, the gate rests at
+       `vdd` and the node between the diodes rests on femtoamperes.
+     - One diode, whose well on `vdd` raises its threshold to the level of the two. Both points then solved
+       (scratch runs). The settle operating point of `offset` at ss_cold with -20 mV, where `drive` sits
+       within 0.12 V of `vdd`, solved with the servo's devices in one netlist order and fell back to a
+       transient one in another; the schematic keeps the order that solved.
 
 5 Simulation
 ============
@@ -567,6 +618,15 @@ The channel-level notes that concern the benches are listed below.
      - The hold's pull-up is a 0.15/20 um device, which takes about 10 us, and the overload's edges take
        100 us. The first gave 1.2 ms at tt in the whole run, and with the longer edges the second gave
        2.0 ms at ss_cold (`signoff sim`).
+   * - C16
+     - With the servo of S32, `lg_buffer` at ss_cold in the field-potential band found no held operating
+       point and fell back to a transient one that failed (whole run), though `ac` solved the same
+       circuit at the same corner.
+     - The two decks differ only by the loop break's zero sources, which change the order of elimination,
+       and the held state solves only on some orders (C4, C5, C12). Neither the direct Newton iteration
+       nor the gmin and source stepping after it converged.
+     - `lg_buffer` skips the direct iteration (`noopiter`) and starts with gmin stepping. All eight of its
+       runs then solved, within 0.06 deg of the margins of the same whole run (scratch runs of its decks).
 
 6 Layout
 ========
@@ -689,6 +749,12 @@ Every figure that exists meets its row but one: f_low in full band reaches 1.04 
 slow passives, against at most 1 Hz. There the servo's pseudo-resistors are at their lowest and the slow
 cap_cmim lowers `C_int`, and the sign-off corner ff_hot, with fast passives, gives no state in full band. The
 servo rework must size f_low at this crossing. The runs with no state fail as the sign-off corners do.
+
+With the drawn preamp extracted and the present servo, the field-potential band's upper edge fails its 400 Hz
+limit at ss, 1.32 V, 0 C with rhigh wcs and cap_cmim bcs (`ss_cold_high` of `sweeps/sweeps.toml`, `ac` deck with
++20 mV of electrode offset), where ss_cold at 1.08 V gives 388 Hz in the whole run. The row binds at that
+crossing too, and its cause is not yet worked out. `make crossings` has not been run on the present servo, so
+the table above still holds the first servo's figures.
 
 8 Control logic and model
 =========================

@@ -19,7 +19,9 @@ The figures below come from one `signoff run signoff/kedbandpreamp.toml` (`noise
 the preamp simulated from its extracted layout, each transistor's fingers joined, and the other blocks from
 their schematics. The operating point is solved with `settle` high, and `vint` is then held at its settle
 level through 1e22 H with `settle` low. The preamp's devices are grouped by the nets of their terminals in the
-extracted netlist.
+extracted netlist. The preamp's groups come from the whole run before the servo's last change, whose preamp
+total differs from this run's by at most 0.02 uV^2 at each corner. The other rows and the totals come from
+this run.
 
 2 Results
 =========
@@ -38,9 +40,9 @@ limit is 5 uVrms at every corner.
      - ff_hot_low
    * - `bias`, the bias block
      - 5.25
-     - 5.04
+     - 5.05
      - 5.64
-     - 7.94
+     - 7.95
    * - Preamp input pair
      - 5.88
      - 5.38
@@ -92,25 +94,25 @@ limit is 5 uVrms at every corner.
      - 0.18
      - 0.18
    * - `servo`, nearly all its follower
-     - 0.76
-     - 0.40
-     - 2.70
-     - 1.19
+     - 0.92
+     - 0.47
+     - 3.41
+     - 1.46
    * - `buffer`
      - 0.001
      - 0.001
      - 0.001
      - 0.002
    * - Total, uVrms
-     - 4.84
-     - 4.49
-     - 5.72
-     - 5.60
+     - 4.86
+     - 4.50
+     - 5.79
+     - 5.63
 
 3 Reading
 =========
 
-The row is met at tt and ss_cold and missed by 0.72 and 0.60 uVrms at ff_hot and ff_hot_low. The preamp and
-its bias give over 85 % of the power at every corner. At ff_hot the bias block's share comes mostly from its
+The row is met at tt and ss_cold and missed by 0.79 and 0.63 uVrms at ff_hot and ff_hot_low. The preamp and
+its bias give over 80 % of the power at every corner. At ff_hot the bias block's share comes mostly from its
 reference device M1 (2.8 uV^2) and the preamp's full-band mirror M9 (2.6 uV^2). The servo's share is nearly
-all its minimum follower on `vint`, 2.4 uV^2 at ff_hot. The injection pair's share doubles from tt to ff_hot.
+all its minimum follower on `vint`, 3.1 uV^2 at ff_hot. The injection pair's share doubles from tt to ff_hot.

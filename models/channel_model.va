@@ -28,59 +28,59 @@ electrical low_state;    // under comparator, 0 to 1
 // The defaults are the block fit at ff_hot_low (ff, 1.08 V, 70 C).
 
 // preamp
-parameter real feedback_ratio                  = 6.119e-3   from (0:1);   // V/V, R1 / (R1 + R2)
-parameter real divider_resistance              = 4.746e5    from (0:inf); // Ohm, R1 + R2, out to vref
-parameter real transconductance_full           = 1.219e-4   from (0:inf); // S, input pair at its centre
-parameter real transconductance_lfp            = 7.953e-6   from (0:inf); // S
-parameter real pair_limit_full                 = 1.097e-5   from (0:inf); // A, input pair, tanh limit
-parameter real pair_limit_lfp                  = 1.108e-6   from (0:inf); // A
-parameter real output_current_full             = 4.175e-6   from (0:inf); // A, largest vo1 current
-parameter real output_current_lfp              = 3.291e-7   from (0:inf); // A
-parameter real output_knee_full                = 5.8        from [1:inf); // sharpness of that limit
-parameter real output_knee_lfp                 = 2.875      from [1:inf);
-parameter real input_offset_full               = -2.556e-3;               // V, in less vref at balance
-parameter real input_offset_lfp                = -9.683e-3;               // V
-parameter real input_bias_full                 = -1.849e-10;              // A, gate current into in
-parameter real input_bias_lfp                  = 1.156e-10;               // A
-parameter real input_capacitance               = 1.981e-13  from [0:inf); // F, in to vref
-parameter real output_conductance_full         = 1.932e-8   from (0:inf); // S at vo1
-parameter real output_conductance_lfp          = 5.616e-9   from (0:inf); // S
-parameter real capacitance_band                = 1.41e-11   from (0:inf); // F, C_band at vo1
-parameter real capacitance_lfp                 = 2.28e-11   from [0:inf); // F, C_lfp added by lfp
+parameter real feedback_ratio                  = 6.074e-3   from (0:1);   // V/V, R1 / (R1 + R2)
+parameter real divider_resistance              = 4.781e5    from (0:inf); // Ohm, R1 + R2, out to vref
+parameter real transconductance_full           = 1.25e-4    from (0:inf); // S, input pair at its centre
+parameter real transconductance_lfp            = 8.501e-6   from (0:inf); // S
+parameter real pair_limit_full                 = 1.155e-5   from (0:inf); // A, input pair, tanh limit
+parameter real pair_limit_lfp                  = 1.456e-6   from (0:inf); // A
+parameter real output_current_full             = 6.926e-6   from (0:inf); // A, largest vo1 current
+parameter real output_current_lfp              = 5.784e-7   from (0:inf); // A
+parameter real output_knee_full                = 5.2        from [1:inf); // sharpness of that limit
+parameter real output_knee_lfp                 = 2.925      from [1:inf);
+parameter real input_offset_full               = -2.614e-3;               // V, in less vref at balance
+parameter real input_offset_lfp                = -0.0121;                 // V
+parameter real input_bias_full                 = -1.532e-10;              // A, gate current into in
+parameter real input_bias_lfp                  = 9.061e-11;               // A
+parameter real input_capacitance               = 1.848e-13  from [0:inf); // F, in to vref
+parameter real output_conductance_full         = 2.22e-8    from (0:inf); // S at vo1
+parameter real output_conductance_lfp          = 4.021e-9   from (0:inf); // S
+parameter real capacitance_band                = 1.185e-11  from (0:inf); // F, C_band at vo1
+parameter real capacitance_lfp                 = 1.883e-11  from [0:inf); // F, C_lfp added by lfp
 
 // buffer
 parameter real buffer_gain                     = 1.001      from (0:inf); // V/V
-parameter real buffer_bandwidth_full           = 1.941e6    from (0:inf); // Hz
-parameter real buffer_bandwidth_lfp            = 6.307e5    from (0:inf); // Hz
-parameter real output_low                      = 0.01098    from [0:inf); // V above vss
+parameter real buffer_bandwidth_full           = 1.942e6    from (0:inf); // Hz
+parameter real buffer_bandwidth_lfp            = 6.314e5    from (0:inf); // Hz
+parameter real output_low                      = 0.01097    from [0:inf); // V above vss
 parameter real output_high                     = 1.045      from (0:inf); // V above vss
 parameter real output_resistance               = 201.5      from (0:inf); // Ohm
 
 // servo
-parameter real injection_transconductance_full = 2.892e-5   from (0:inf); // S, injection pair at its centre
-parameter real injection_transconductance_lfp  = 1.725e-6   from (0:inf); // S
-parameter real injection_limit_full            = 1.395e-5   from (0:inf); // A, injection pair, tanh limit
-parameter real injection_limit_lfp             = 1.127e-6   from (0:inf); // A
-parameter real servo_gain_full                 = 2.111      from (0:inf); // V/V, out to vint at DC, settle low
-parameter real servo_gain_lfp                  = 5.507      from (0:inf); // V/V
-parameter real servo_corner_full               = 7.202e-3   from (0:inf); // Hz, R_p C_int with the leakage at vint
-parameter real servo_corner_lfp                = 8.156e-3   from (0:inf); // Hz
-parameter real hold_gain_full                  = 0.9132     from (0:inf); // V/V, ovl high, settle low
-parameter real hold_gain_lfp                   = 4.232      from (0:inf); // V/V
-parameter real hold_corner_full                = 5.752e-3   from (0:inf); // Hz
-parameter real hold_corner_lfp                 = 6.709e-3   from (0:inf); // Hz
-parameter real settle_gain_full                = 5.785      from (0:inf); // V/V, settle high
-parameter real settle_gain_lfp                 = 9.814      from (0:inf); // V/V
-parameter real settle_corner_full              = 1487       from (0:inf); // Hz, amplifier and switch into C_int
-parameter real settle_corner_lfp               = 910.3      from (0:inf); // Hz
-parameter real follower_gain_full              = 0.6994     from (0:inf); // V/V, vint to vlp at DC, gate loaded
-parameter real follower_gain_lfp               = 0.5432     from (0:inf); // V/V
-parameter real lowpass_corner_full             = 1.8        from (0:inf); // Hz, R_lp C_lp
-parameter real lowpass_corner_lfp              = 1.068      from (0:inf); // Hz
-parameter real servo_offset_full               = 0.02523;                 // V, out less vref with the servo at rest
-parameter real servo_offset_lfp                = -5.34e-3;                // V
-parameter real servo_level_full                = -0.1576;                 // V, vlp less vref at rest, vref nominal
-parameter real servo_level_lfp                 = -0.0933;                 // V
+parameter real injection_transconductance_full = 2.921e-5   from (0:inf); // S, injection pair at its centre
+parameter real injection_transconductance_lfp  = 1.815e-6   from (0:inf); // S
+parameter real injection_limit_full            = 1.58e-5    from (0:inf); // A, injection pair, tanh limit
+parameter real injection_limit_lfp             = 1.292e-6   from (0:inf); // A
+parameter real servo_gain_full                 = 8.671      from (0:inf); // V/V, out to vint at DC, settle low
+parameter real servo_gain_lfp                  = 9.759      from (0:inf); // V/V
+parameter real servo_corner_full               = 2.198e-3   from (0:inf); // Hz, R_p C_int with the leakage at vint
+parameter real servo_corner_lfp                = 2.574e-3   from (0:inf); // Hz
+parameter real hold_gain_full                  = 4.658      from (0:inf); // V/V, ovl high, settle low
+parameter real hold_gain_lfp                   = 6.491      from (0:inf); // V/V
+parameter real hold_corner_full                = 1.309e-3   from (0:inf); // Hz
+parameter real hold_corner_lfp                 = 1.407e-3   from (0:inf); // Hz
+parameter real settle_gain_full                = 8.602      from (0:inf); // V/V, settle high
+parameter real settle_gain_lfp                 = 9.905      from (0:inf); // V/V
+parameter real settle_corner_full              = 674.5      from (0:inf); // Hz, amplifier and switch into C_int
+parameter real settle_corner_lfp               = 763.2      from (0:inf); // Hz
+parameter real follower_gain_full              = 0.7311     from (0:inf); // V/V, vint to vlp at DC, gate loaded
+parameter real follower_gain_lfp               = 0.6364     from (0:inf); // V/V
+parameter real lowpass_corner_full             = 1.299      from (0:inf); // Hz, R_lp C_lp
+parameter real lowpass_corner_lfp              = 0.851      from (0:inf); // Hz
+parameter real servo_offset_full               = 0.02062;                 // V, out less vref with the servo at rest
+parameter real servo_offset_lfp                = 3.616e-3;                // V
+parameter real servo_level_full                = -0.1494;                 // V, vlp less vref at rest, vref nominal
+parameter real servo_level_lfp                 = -0.117;                  // V
 
 // window comparators, thresholds from vref
 parameter real overload_set                    = 0.4075     from (0:inf); // V, ovl rises above
@@ -93,15 +93,15 @@ parameter real logic_resistance                = 1000       from (0:inf); // Ohm
 parameter real logic_width                     = 0.02       from (0:inf); // V, lfp and settle
 
 // noise, input-referred
-parameter real noise_white_full                = 1.772e-15  from [0:inf); // V^2/Hz
-parameter real noise_flicker_full              = 2.989e-12  from [0:inf); // V^2, density times f
-parameter real noise_white_lfp                 = 2.09e-14   from [0:inf); // V^2/Hz
-parameter real noise_flicker_lfp               = 5.454e-12  from [0:inf); // V^2
+parameter real noise_white_full                = 1.594e-15  from [0:inf); // V^2/Hz
+parameter real noise_flicker_full              = 2.99e-12   from [0:inf); // V^2, density times f
+parameter real noise_white_lfp                 = 3.186e-14  from [0:inf); // V^2/Hz
+parameter real noise_flicker_lfp               = 8.26e-12   from [0:inf); // V^2
 
 // supply and reference, input-referred
-parameter real rejection_db                    = 52.1;                    // dB
+parameter real rejection_db                    = 53.06;                   // dB
 parameter real supply_nominal                  = 1.08       from (0:inf); // V
-parameter real reference_gain                  = -0.01348;                // V/V, per V of vref
+parameter real reference_gain                  = -8.391e-3;               // V/V, per V of vref
 parameter real reference_nominal               = 0.45       from (0:inf); // V
 
 // pins

@@ -38,7 +38,7 @@ estimated wire loads between the blocks. The injection pair's other gate, `vlp_r
 |---|---|
 | `bias` | cascoded NMOS sinks from `iref`, range scaling by `lfp`, settle gate level from a replica |
 | `preamp` | folded-cascode OTA with a booster and a start-up, degenerated weak-inversion injection pair whose degeneration rises 16 times with `lfp`, rhigh divider, `C_band`, switched `C_lfp`; drawn by `layout/preamp.tcl` |
-| `servo` | difference amplifier on `out` and `vref` with its gain resistor on a replica level, `R_p` stack into `C_int`, slowly opening settle switch across it, minimum follower on `vint`, threshold-cancelling `R_lp` and `C_lp` into the injection gate, hold on `ovl` |
+| `servo` | difference amplifier on `out` and `vref` with its gain resistor on a replica level, `R_p` stack into `C_int`, slowly opening PMOS settle switch across it whose gate rests 0.3 V over `drive`, minimum follower on `vint` with its drain held near `vint`, threshold-cancelling `R_lp` and `C_lp` into the injection gate, hold on `ovl` |
 | `buffer` | two-stage Miller follower for 2 pF |
 | `overload` | window comparator on `out`: `ovl` above the window, `under` below it |
 
@@ -97,44 +97,53 @@ figures from what the decks write, and `tests/test_measure.py` holds its known-a
 
 The figures below come from one `signoff run signoff/kedbandpreamp.toml` of the present channel, with the
 preamp simulated from its extracted layout (fingers joined) and the other blocks from their schematics. Each
-names its bench and corner. Every operating point is solved with `settle` high; the transient benches release
-`settle` at 10 us and judge the free channel, and the small-signal benches hold `vint` at its settle level
-(section 5). A dash marks a run that gave no figure. The overload figures come from `signoff sim
-signoff/kedbandpreamp.toml overload` at each corner after the overload's edges were lengthened to 100 us
-(design notes, C15) and `settle` was made to rise, as the control logic raises it, once the overload has
-lasted its 1 ms count. The `offset` bench now takes time steps of up to 1 ms; at tt it then reads -0.65 and
--19.21 mV (`signoff sim`), against -0.45 and -18.97 mV with 50 us steps in the whole run.
+names its bench and corner, with +20 mV of electrode offset unless the row names -20 mV. Every operating
+point is solved with `settle` high; the transient benches release `settle` at 10 us and judge the free
+channel, and the small-signal benches hold `vint` at its settle level, or hold nothing in the rows of the free
+DC state, which run at ff_hot and ff_hot_low alone (section 5). A dash marks a run that gave no figure. At
+ss_cold with -20 mV `drive` sits within 0.12 V of `vdd`, past the servo's range, and the operating points fall
+back to transient ones (design notes, S35). `lg_buffer` at ss_cold in the field-potential band fell back
+likewise in this run; it now skips the direct Newton iteration, and the same deck then gives 69.9 deg (scratch
+run, design notes, C16).
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_low | Bench |
 |---|---|---|---|---|---|---|
 | Tone gain at 1 kHz with supply square wave | 42 to 46 dB | 44.17 | 44.25 | 43.36 | 43.89 | `tone` |
-| Tone gain, field-potential band (stretch) | 27 to 38 dB | 33.73 | 34.88 | 34.15 | 32.55 | `tone`, lfp 1 |
+| Tone gain, field-potential band (stretch) | 27 to 38 dB | 33.73 | 34.89 | 34.15 | 32.55 | `tone`, lfp 1 |
 | Gain at 1 kHz, full band | 42 to 46 dB | 44.20 | 44.28 | 43.41 | 43.93 | `ac`, lfp 0 |
-| Lower corner, full band | at most 1 Hz | 0.037 | 0.0057 | 0.80 | 0.54 | `ac`, lfp 0 |
-| Lower corner, field-potential band | at most 1 Hz | 0.029 | 0.0047 | 0.81 | 0.50 | `ac`, lfp 1 |
-| Upper corner, full band | at least 7.3 kHz | 12.39 | 15.07 | 12.44 | 8.85 | `ac`, lfp 0 |
-| Upper corner, field-potential band | 200 to 400 Hz | 322 | 388 | 352 | 254 | `ac`, lfp 1 |
-| Input noise, 10 Hz to 7.5 kHz | at most 5 uV | 4.84 | 4.49 | 5.72 | 5.60 | `noise` |
-| Supply rejection at 1 kHz | at least 50 dB | 56.57 | 57.77 | 50.95 | 53.08 | `psrr` |
+| Lower corner, full band | at most 1 Hz | 0.052 | 0.0053 | 0.80 | 0.56 | `ac`, lfp 0 |
+| Lower corner, field-potential band | at most 1 Hz | 0.040 | 0.0040 | 0.79 | 0.54 | `ac`, lfp 1 |
+| Lower corner with -20 mV electrode offset, full and field-potential band | at most 1 Hz | 0.039, 0.027 | -, - | 0.85, 1.10 | 0.58, 0.93 | `ac` |
+| Lower corner at the free DC state, full band, +20 and -20 mV | at most 1 Hz | | | 0.98, 0.92 | 0.70, 0.70 | `ac`, `vint_hold` 0 |
+| Lower corner at the free DC state, field-potential band, +20 and -20 mV | at most 1 Hz | | | 0.85, 1.16 | 0.59, 0.98 | `ac`, `vint_hold` 0 |
+| Upper corner, full band | at least 7.3 kHz | 12.39 | 15.07 | 12.41 | 8.50 | `ac`, lfp 0 |
+| Upper corner, field-potential band | 200 to 400 Hz | 321 | 388 | 351 | 242 | `ac`, lfp 1 |
+| Input noise, 10 Hz to 7.5 kHz | at most 5 uV | 4.86 | 4.50 | 5.79 | 5.63 | `noise` |
+| Supply rejection at 1 kHz | at least 50 dB | 56.56 | 57.77 | 50.92 | 53.07 | `psrr` |
 | Power, full band | at most 60 uW | 52.6 | | | | `power`, lfp 0 |
 | Power, field-potential band (stretch) | at most 15 uW | 13.5 | | | | `power`, lfp 1 |
-| Output less `vref`, +20 and -20 mV electrode offset | within 50 mV | -0.5, -19.0 | -13.4, -36.1 | 37.5, 10.4 | 26.6, 3.4 | `offset`, 150 ms after release |
-| Gain-loop margin, full band, settle low and high | at least 45 deg | 86.4, 66.7 | 86.1, 72.0 | 79.6, 66.9 | 75.2, 69.5 | `lg_main`, lfp 0 |
-| Gain-loop margin, field-potential band, settle low and high | at least 45 deg | 91.5, 80.2 | 94.9, 82.9 | 84.6, 91.1 | 74.0, 86.6 | `lg_main`, lfp 1 |
-| Servo-loop margin, full band, settle low and high | at least 45 deg | 89.2, 65.0 | 90.1, 70.2 | 79.3, 64.1 | 75.0, 66.3 | `lg_servo`, lfp 0 |
-| Servo-loop margin, field-potential band, settle low and high | at least 45 deg | 89.2, 54.9 | 90.2, 59.1 | 82.6, 60.9 | 70.0, 56.4 | `lg_servo`, lfp 1 |
-| Buffer margin, full band and field-potential band | at least 45 deg | 77.3, 67.4 | 83.5, 69.8 | 64.5, 63.0 | 78.4, 68.0 | `lg_buffer` |
-| Power-up to `out` within 50 mV of `vref` | at most 50 ms | 14.4 | 14.2 | 22.0 | 39.6 | `startup` |
-| Output step when settle falls, full and field-potential band (project row) | within 25 mV | 0.02, 1.21 | -0.04, 1.42 | 0.38, 1.12 | 1.03, 0.89 | `release` |
-| Largest departure over 50 ms after settle falls, both bands (project row) | within 50 mV | 5.9, -6.7 | -14.8, -16.6 | 34.1, 4.6 | 30.6, 6.0 | `release` |
-| Recovery after a 2 ms overload, +200 and -200 mV (project row) | at most 10 ms | 0.75, 3.15 | 1.35, 1.35 | 0.55, 12.35 | | `overload`, `signoff sim` |
-| Recovery after a range change (project row) | at most 10 ms | 2.5 | | | | `range` |
-| Model's 1 kHz gain against the channel's | within 0.5 dB | 0.0008 | - | - | 0.0051 | `model` |
+| Output less `vref`, +20 and -20 mV electrode offset | within 50 mV | -2.7, -20.7 | -14.3, -36.7 | 26.5, 4.5 | 21.0, 1.0 | `offset`, 150 ms after release |
+| Gain-loop margin, full band, settle low and high | at least 45 deg | 86.4, 63.8 | 86.1, 70.2 | 78.2, 60.7 | 72.6, 56.1 | `lg_main`, lfp 0 |
+| Gain-loop margin, field-potential band, settle low and high | at least 45 deg | 89.1, 78.7 | 94.0, 81.7 | 83.9, 89.1 | 74.7, 84.2 | `lg_main`, lfp 1 |
+| Servo-loop margin, full band, settle low and high | at least 45 deg | 87.0, 62.2 | 89.2, 68.5 | 77.8, 58.0 | 72.7, 53.3 | `lg_servo`, lfp 0 |
+| Servo-loop margin, field-potential band, settle low and high | at least 45 deg | 86.8, 53.4 | 89.2, 58.0 | 81.3, 59.1 | 71.4, 54.2 | `lg_servo`, lfp 1 |
+| Servo-loop margin with -20 mV, full band, settle low and high | at least 45 deg | 86.6, 70.5 | -, 86.1 | 79.1, 67.3 | 65.3, 64.8 | `lg_servo`, lfp 0 |
+| Servo-loop margin with -20 mV, field-potential band, settle low and high | at least 45 deg | 87.8, 70.4 | -, - | 84.0, 49.5 | 66.6, 42.6 | `lg_servo`, lfp 1 |
+| Servo-loop margin at the free DC state, full band, +20 and -20 mV | at least 45 deg | | | 72.3, 72.9 | 68.4, 59.6 | `lg_servo`, `vint_hold` 0 |
+| Servo-loop margin at the free DC state, field-potential band, +20 and -20 mV | at least 45 deg | | | 76.9, 80.4 | 66.2, 65.4 | `lg_servo`, `vint_hold` 0 |
+| Buffer margin, full band and field-potential band | at least 45 deg | 77.5, 67.6 | 83.7, - | 64.8, 63.3 | 79.2, 68.1 | `lg_buffer` |
+| Power-up to `out` within 50 mV of `vref` | at most 50 ms | 14.6 | 14.2 | 20.5 | 37.3 | `startup` |
+| Output step when settle falls, full and field-potential band (project row) | within 25 mV | 0.00, 1.25 | -0.03, 1.47 | 0.38, 1.18 | 1.07, 0.93 | `release` |
+| Largest departure over 50 ms after settle falls, both bands (project row) | within 50 mV | 5.5, -8.2 | -15.4, -17.2 | 31.1, 1.5 | 29.0, 4.5 | `release` |
+| Recovery after a 2 ms overload, +200 and -200 mV (project row) | at most 10 ms | 0.75, 3.45 | 1.35, 1.35 | 0.54, 13.35 | | `overload` |
+| Recovery after a range change (project row), with settle still raised; the channel records again when the control logic lowers settle 1.32 s after the request | at most 10 ms | 2.7 | | | | `range` |
+| Model's 1 kHz gain against the channel's | within 0.5 dB | 0.0008 | 0.0041 | - | 0.0052 | `model` |
 
-The offset sigma over 30 mismatch samples at tt is 3.05 mV against a stretch limit of 10 mV. `make equilibrium`,
-with the servo's capacitors scaled down 100 times and a 1 s record, ends at +13.7, -6.1 and +56.3 mV at tt,
-ss_cold and ff_hot with +20 mV of electrode offset, 14.2, 7.3 and 18.9 mV from the `offset` bench, which reads
-the channel 150 ms after release. The noise table splits the noise by block and device group at each corner.
+The offset sigma over 30 mismatch samples at tt is 2.55 mV against a stretch limit of 10 mV. `make equilibrium`,
+with the servo's capacitors scaled down 100 times and a 1 s record, ends with `out` at +5.6 and -12.6 mV from
+`vref` at tt, -5.0 and -29.6 mV at ss_cold and +29.4 and +7.5 mV at ff_hot with +20 and -20 mV of electrode
+offset, within 9.3 mV of the `offset` bench, which reads the channel 150 ms after release. The noise table
+splits the noise by block and device group at each corner.
 
 The same run gives the control logic's rows. Its reset test leaves no unknown output, the logic bench makes 30
 checks around the channel model with no failure, and the stock flow routes the logic with no violation,
@@ -145,35 +154,42 @@ caught; `injection_reference` is not (section 4).
 The drawn preamplifier alone (`signoff run signoff/preamp.toml`) has no DRC error, matches its schematic, and
 passes its transconductance row from its extracted netlist. Its area is 77,691 um^2.
 
-The whole `signoff run signoff/kedbandpreamp.toml` took 30.2 minutes of wall time and 190 minutes of CPU time
-on 8 cores, 23.7 minutes of it in the benches; the 30 `offset` mismatch samples, then run with 50 us steps,
-were the largest share. The
-longest single bench run is `tone` in the field-potential band at tt, about 3 minutes of CPU time. `.ci/run`
-on a clean clone with an empty HOME took 1879 s of wall time and 188 minutes of CPU time on 8 cores at the
-commit that took the leakage fix back (SIGNOFF OPEN for the channel, SIGNOFF PASS for the drawn preamp). Each
-CI run prints its own time on its closing line.
+The whole `signoff run signoff/kedbandpreamp.toml` took 57.4 minutes of wall time on 8 cores, 48.2 minutes of
+it in the benches and 9.1 minutes in the fault checks. The rows at -20 mV and at the free DC state added 40 runs.
+The project's CI run of `.ci/run` at the commit that added the rows at -20 mV and at the free DC state took
+3447 s of wall time and 380 minutes of user CPU time on 8 cores (SIGNOFF FAIL for the channel, since those rows
+were not yet pending). Each CI run prints its own time on its closing line.
 
 ## 4 Open items
 
-The channel meets every binding row at tt and ss_cold, and every loop margin, band edge, supply rejection,
-start-up and release row at every corner. The open items are listed below.
+At the four sign-off corners with +20 mV of electrode offset, the channel meets every binding row at tt and
+ss_cold, and every loop margin, band edge, supply rejection, start-up and release row at each of those four
+corners; the buffer's margin at ss_cold in the field-potential band comes from the scratch run named in
+section 3. With -20 mV, at the free DC state and at the crossings outside those corners it does not meet them
+all. The open items are listed below.
 
-1. Noise is 5.72 uV at ff_hot and 5.60 uV at ff_hot_low against 5 uV. The preamp and its bias give over 85 %
+1. Noise is 5.79 uV at ff_hot and 5.63 uV at ff_hot_low against 5 uV. The preamp and its bias give over 80 %
    of it (noise table, design notes P17).
-2. After a -200 mV overload the output takes 12.35 ms to return within 50 mV at ff_hot, against 10 ms
+2. After a -200 mV overload the output takes 13.35 ms to return within 50 mV at ff_hot, against 10 ms
    (design notes, S29).
-3. The model bench gives no figure at ss_cold and ff_hot, where one of its block decks finds no operating
-   point (design notes, K11).
-4. The free channel's own DC state, from `make equilibrium`, lies 14.2 and 18.9 mV from the `offset` bench at
-   tt and ff_hot, and at ff_hot 56.3 mV from `vref`, past the offset limit. The current pushed into `vint`,
-   0.94 pA at ff_hot from the settle switch's gate and the follower's drain, is the cause; a fix that cut it
-   to 88 fA broke other rows and was taken back (design notes, S30, S31).
-5. The planted fault `injection_reference` cannot be drawn: the layout script finds no device for the port
+3. The model bench gives no figure at ff_hot, where one of the preamp block's operating points falls back to
+   a transient one (design notes, K11).
+4. With -20 mV of electrode offset in the field-potential band at ff_hot, the lower corner is 1.10 Hz with
+   `vint` held and 1.16 Hz at the free DC state, against 1 Hz. With settle high the servo's margin there is
+   42.6 deg at ff_hot_low, against 45 deg (design notes, S33).
+5. At ss_cold with -20 mV, `drive` sits within 0.12 V of `vdd`, past the servo's range, and five of the `ac`
+   and `lg_servo` runs there give no figure (design notes, S35).
+6. With -20 mV at ff_hot_low the field-potential band's upper edge is 197 Hz with `vint` held and 189 Hz at
+   the free DC state, under its 200 Hz floor, and the full band's is 7.25 kHz at the free DC state, under
+   7.3 kHz. No row judges the upper edge at -20 mV, and the cause is not yet worked out.
+7. The planted fault `injection_reference` cannot be drawn: the layout script finds no device for the port
    that the slip leaves bare (design notes, D8). It stays a listed miss.
-6. `vpr` does not set `R_p`, no deadband stage was built, and the field-potential band does not lower `f_low`
-   (design notes, S24, S28). The crossings and the model's long records have not been run on the present
-   channel, and the datasheet is not written.
-7. `.ci/run` takes 31 minutes on 8 cores, against an aim of 30.
+8. `vpr` does not set `R_p`, no deadband stage was built, and the field-potential band does not lower `f_low`
+   (design notes, S24, S28). The model's long records have not been run on the present channel, and the
+   datasheet is not written.
+9. make crossings has not been run on the present servo; its last results (design notes, section 7) are the
+   first servo's; the field-potential band's upper edge fails its 400 Hz limit at ss, 1.32 V, 0 C.
+10. `.ci/run` takes 57 minutes on 8 cores, against an aim of 30.
 
 `signoff/pending` lists each open item with its reason.
 
@@ -187,7 +203,9 @@ fails. The transient benches then let `settle` fall through its driver at 10 us 
 with no pin anywhere. The settle switch opens over about 30 ms, so `tone`, `offset`, `overload` and `range` do
 their work after 60 ms. The small-signal benches (`ac`, `noise`, `psrr` and the loop-gain benches) hold
 `vint` alone at its settle level through 1e22 H, a short at DC and open at every swept frequency, and set
-`settle` to their own level. `release` bounds the step and drift between the settle state and the free
+`settle` to their own level. With `vint_hold` at 0 (rows `f_low_free` and `pm_servo_free`) they hold
+nothing and solve the free channel's own DC state with `settle` low, in which `R_p` carries the current pushed
+into `vint`. `release` bounds the step and drift between the settle state and the free
 channel at every corner, and `make equilibrium` gives the free channel's own DC state.
 
 ## 6 Documents
