@@ -400,7 +400,7 @@ C {lab_pin.sym} 640 2470 0 1 {name=l338 lab=switch_gate}
 C {lab_pin.sym} 600 2500 0 0 {name=l339 lab=settle}
 C {lab_pin.sym} 640 2530 0 1 {name=l340 lab=vss}
 C {lab_pin.sym} 640 2500 0 1 {name=l341 lab=vss}
-T {switch gate to vss in settle} 680 2430 0 0 0.2 0.2 {}
+T {minimum, switch gate to vss in settle} 680 2430 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 2700 0 0 {name=CS2 model=cap_cmim w=115u l=115u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 2670 0 1 {name=l358 lab=vss}
 C {lab_pin.sym} 200 2730 0 1 {name=l359 lab=switch_gate}
@@ -410,7 +410,7 @@ C {lab_pin.sym} 1900 2470 0 1 {name=l350 lab=follower_drain}
 C {lab_pin.sym} 1860 2500 0 0 {name=l351 lab=follow}
 C {lab_pin.sym} 1900 2530 0 1 {name=l352 lab=vss}
 C {lab_pin.sym} 1900 2500 0 1 {name=l353 lab=follower_drain}
-T {follower drain a source-gate voltage over follow, within 0.1 V of vint} 1940 2430 0 0 0.2 0.2 {}
+T {follower drain a source-gate voltage over follow, within 0.1 V of vint; 4 um long, so its source-gate voltage at 10 nA matches the gate-source voltage of MF} 1940 2430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 2500 0 0 {name=MFS l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 2470 0 1 {name=l354 lab=vdd}
 C {lab_pin.sym} 2280 2500 0 0 {name=l355 lab=ibias}
@@ -422,6 +422,6 @@ C {lab_pin.sym} 1060 2470 0 1 {name=l342 lab=switch_gate}
 C {lab_pin.sym} 1020 2500 0 0 {name=l343 lab=drive}
 C {lab_pin.sym} 1060 2530 0 1 {name=l344 lab=drive}
 C {lab_pin.sym} 1060 2500 0 1 {name=l345 lab=vdd}
-T {clamp diode, well on vdd for its threshold: the switch gate rests 0.3 V over drive at ff_hot, 0.45 V at ss_cold} 1100 2430 0 0 0.2 0.2 {}
+T {clamp diode, well on vdd for its threshold: the switch gate rests 0.3 V over drive at ff_hot, 0.45 V at ss_cold; 128 um long, so the 0.25 nA of MG1 sets that drop} 1100 2430 0 0 0.2 0.2 {}
 T {vpr is not connected yet. The R_p gates sit on drive, the zero-offset case.} -400 -560 0 0 0.3 0.3 {}
 T {The injection gate leaks 5 to 100 pA into vlp. R_lp carries it to follow, and the loop absorbs the drop.} -400 -520 0 0 0.3 0.3 {}

@@ -506,6 +506,12 @@ The notes of the servo and the overload comparator are listed below.
        (scratch runs). The settle operating point of `offset` at ss_cold with -20 mV, where `drive` sits
        within 0.12 V of `vdd`, solved with the servo's devices in one netlist order and fell back to a
        transient one in another; the schematic keeps the order that solved.
+   * - S36
+     - With -20 mV of electrode offset at ff_hot_low the field-potential band's upper edge is 197 Hz with
+       `vint` held and 189 Hz at the free DC state, under its 200 Hz floor, and the full band's is 7.25 kHz at
+       the free DC state, under 7.3 kHz (whole run, `ac` runs of rows `f_low_negative` and `f_low_free`).
+     - Not yet worked out. No row judges the upper edge with -20 mV.
+     - Open.
 
 5 Simulation
 ============
@@ -751,10 +757,10 @@ cap_cmim lowers `C_int`, and the sign-off corner ff_hot, with fast passives, giv
 servo rework must size f_low at this crossing. The runs with no state fail as the sign-off corners do.
 
 With the drawn preamp extracted and the present servo, the field-potential band's upper edge fails its 400 Hz
-limit at ss, 1.32 V, 0 C with rhigh wcs and cap_cmim bcs (`ss_cold_high` of `sweeps/sweeps.toml`, `ac` deck with
-+20 mV of electrode offset), where ss_cold at 1.08 V gives 388 Hz in the whole run. The row binds at that
-crossing too, and its cause is not yet worked out. `make crossings` has not been run on the present servo, so
-the table above still holds the first servo's figures.
+limit at ss, 1.32 V, 0 C with rhigh wcs and cap_cmim bcs (`ss_cold_high` of `sweeps/sweeps.toml`, one run of the
+`ac` deck with +20 mV of electrode offset outside the sign-off run, not repeated here), where ss_cold at 1.08 V
+gives 388 Hz in the whole run. The row binds at that crossing too, and its cause is not yet worked out. `make
+crossings` has not been run on the present servo, so the table above still holds the first servo's figures.
 
 8 Control logic and model
 =========================

@@ -95,16 +95,16 @@ figures from what the decks write, and `tests/test_measure.py` holds its known-a
 
 ## 3 Results
 
-The figures below come from one `signoff run signoff/kedbandpreamp.toml` of the present channel, with the
-preamp simulated from its extracted layout (fingers joined) and the other blocks from their schematics. Each
-names its bench and corner, with +20 mV of electrode offset unless the row names -20 mV. Every operating
-point is solved with `settle` high; the transient benches release `settle` at 10 us and judge the free
-channel, and the small-signal benches hold `vint` at its settle level, or hold nothing in the rows of the free
-DC state, which run at ff_hot and ff_hot_low alone (section 5). A dash marks a run that gave no figure. At
-ss_cold with -20 mV `drive` sits within 0.12 V of `vdd`, past the servo's range, and the operating points fall
-back to transient ones (design notes, S35). `lg_buffer` at ss_cold in the field-potential band fell back
-likewise in this run; it now skips the direct Newton iteration, and the same deck then gives 69.9 deg (scratch
-run, design notes, C16).
+The figures below come from the `signoff run signoff/kedbandpreamp.toml` inside one `.ci/run` on a clean clone
+with an empty HOME, at the commit that landed the present servo, with the preamp simulated from its extracted
+layout (fingers joined) and the other blocks from their schematics. Each names its bench and corner, with +20 mV
+of electrode offset unless the row names -20 mV. Every operating point is solved with `settle` high; the
+transient benches release `settle` at 10 us and judge the free channel, and the small-signal benches hold `vint`
+at its settle level, or hold nothing in the rows of the free DC state, which run at ff_hot and ff_hot_low alone
+(section 5). A dash marks a run that gave no figure. At ss_cold with -20 mV `drive` sits within 0.12 V of `vdd`,
+past the servo's range, and the operating points fall back to transient ones (design notes, S35). `lg_buffer`
+skips the direct Newton iteration, without which its held point at ss_cold in the field-potential band fell back
+likewise (design notes, C16).
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_low | Bench |
 |---|---|---|---|---|---|---|
@@ -131,7 +131,7 @@ run, design notes, C16).
 | Servo-loop margin with -20 mV, field-potential band, settle low and high | at least 45 deg | 87.8, 70.4 | -, - | 84.0, 49.5 | 66.6, 42.6 | `lg_servo`, lfp 1 |
 | Servo-loop margin at the free DC state, full band, +20 and -20 mV | at least 45 deg | | | 72.3, 72.9 | 68.4, 59.6 | `lg_servo`, `vint_hold` 0 |
 | Servo-loop margin at the free DC state, field-potential band, +20 and -20 mV | at least 45 deg | | | 76.9, 80.4 | 66.2, 65.4 | `lg_servo`, `vint_hold` 0 |
-| Buffer margin, full band and field-potential band | at least 45 deg | 77.5, 67.6 | 83.7, - | 64.8, 63.3 | 79.2, 68.1 | `lg_buffer` |
+| Buffer margin, full band and field-potential band | at least 45 deg | 77.5, 67.6 | 83.6, 69.9 | 64.8, 63.3 | 79.2, 68.1 | `lg_buffer` |
 | Power-up to `out` within 50 mV of `vref` | at most 50 ms | 14.6 | 14.2 | 20.5 | 37.3 | `startup` |
 | Output step when settle falls, full and field-potential band (project row) | within 25 mV | 0.00, 1.25 | -0.03, 1.47 | 0.38, 1.18 | 1.07, 0.93 | `release` |
 | Largest departure over 50 ms after settle falls, both bands (project row) | within 50 mV | 5.5, -8.2 | -15.4, -17.2 | 31.1, 1.5 | 29.0, 4.5 | `release` |
@@ -154,18 +154,17 @@ caught; `injection_reference` is not (section 4).
 The drawn preamplifier alone (`signoff run signoff/preamp.toml`) has no DRC error, matches its schematic, and
 passes its transconductance row from its extracted netlist. Its area is 77,691 um^2.
 
-The whole `signoff run signoff/kedbandpreamp.toml` took 57.4 minutes of wall time on 8 cores, 48.2 minutes of
-it in the benches and 9.1 minutes in the fault checks. The rows at -20 mV and at the free DC state added 40 runs.
-The project's CI run of `.ci/run` at the commit that added the rows at -20 mV and at the free DC state took
-3447 s of wall time and 380 minutes of user CPU time on 8 cores (SIGNOFF FAIL for the channel, since those rows
-were not yet pending). Each CI run prints its own time on its closing line.
+That `.ci/run` took 3566 s of wall time and 413 minutes of user CPU time on 8 cores, SIGNOFF OPEN for the
+channel and SIGNOFF PASS for the drawn preamp. Its channel sign-off spent 3080 s in the benches and 458 s in the
+fault checks, and the rows at -20 mV and at the free DC state add 40 runs to it. A `signoff run` of the same
+channel outside CI took 57.4 minutes and gave the same figures but for `lg_buffer`, whose deck then still tried
+the direct Newton iteration first. Each CI run prints its own time on its closing line.
 
 ## 4 Open items
 
 At the four sign-off corners with +20 mV of electrode offset, the channel meets every binding row at tt and
 ss_cold, and every loop margin, band edge, supply rejection, start-up and release row at each of those four
-corners; the buffer's margin at ss_cold in the field-potential band comes from the scratch run named in
-section 3. With -20 mV, at the free DC state and at the crossings outside those corners it does not meet them
+corners. With -20 mV, at the free DC state and at the crossings outside those corners it does not meet them
 all. The open items are listed below.
 
 1. Noise is 5.79 uV at ff_hot and 5.63 uV at ff_hot_low against 5 uV. The preamp and its bias give over 80 %
@@ -178,10 +177,12 @@ all. The open items are listed below.
    `vint` held and 1.16 Hz at the free DC state, against 1 Hz. With settle high the servo's margin there is
    42.6 deg at ff_hot_low, against 45 deg (design notes, S33).
 5. At ss_cold with -20 mV, `drive` sits within 0.12 V of `vdd`, past the servo's range, and five of the `ac`
-   and `lg_servo` runs there give no figure (design notes, S35).
+   and `lg_servo` runs there give no figure (design notes, S35). No row judges the supply rejection with
+   -20 mV, which a transient of the free channel outside the project's benches puts at 44.7 dB at ss_cold,
+   against 50 dB, with the injection pair's tail out of headroom.
 6. With -20 mV at ff_hot_low the field-potential band's upper edge is 197 Hz with `vint` held and 189 Hz at
    the free DC state, under its 200 Hz floor, and the full band's is 7.25 kHz at the free DC state, under
-   7.3 kHz. No row judges the upper edge at -20 mV, and the cause is not yet worked out.
+   7.3 kHz. No row judges the upper edge at -20 mV, and the cause is not yet worked out (design notes, S36).
 7. The planted fault `injection_reference` cannot be drawn: the layout script finds no device for the port
    that the slip leaves bare (design notes, D8). It stays a listed miss.
 8. `vpr` does not set `R_p`, no deadband stage was built, and the field-potential band does not lower `f_low`
@@ -189,7 +190,7 @@ all. The open items are listed below.
    datasheet is not written.
 9. make crossings has not been run on the present servo; its last results (design notes, section 7) are the
    first servo's; the field-potential band's upper edge fails its 400 Hz limit at ss, 1.32 V, 0 C.
-10. `.ci/run` takes 57 minutes on 8 cores, against an aim of 30.
+10. `.ci/run` takes 59 minutes on 8 cores, against an aim of 30.
 
 `signoff/pending` lists each open item with its reason.
 
