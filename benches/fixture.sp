@@ -20,6 +20,7 @@
 .param tone_amplitude   = 0
 .param square_amplitude = 0
 .param square_start     = 0
+.param square_period    = 200u
 .param input_ac         = 0
 .param supply_ac        = 0
 .param supply_start     = 1
@@ -39,7 +40,7 @@
 * supply_start below 1 ramps the supply, the reference, vpr and iref up from that fraction in 10 us.
 vsupply  supply_dc 0         dc {supply_start * vdd} ac {supply_ac} pwl(0 {supply_start * vdd} 10u {vdd})
 * With no square wave its edges would still cut the time step every 100 us.
-vsquare  vdd       supply_dc dc 0 pulse({-square_amplitude} {square_amplitude} {square_start} 1n 1n {100u - 1n} {square_amplitude > 0 ? 200u : 1})
+vsquare  vdd       supply_dc dc 0 pulse({-square_amplitude} {square_amplitude} {square_start} 1n 1n {square_period / 2 - 1n} {square_amplitude > 0 ? square_period : 1})
 
 * ------------------------------------------------------------------------------
 * Reference driver of a sixteen-channel tile

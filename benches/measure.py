@@ -330,6 +330,20 @@ def psrr(folder):
     return {"psrr_1k_db": rejection_db(frequency, column(signal, "v(out)"), column(supply, "v(out)"), TONE_HZ)}
 
 
+def psrr_square(folder):
+    """Tone gain less the output's share of the rail's square wave, both at 1 kHz, from two transients."""
+    supply = read_table(folder / "psrr_square_supply.txt")
+    signal = read_table(folder / "psrr_square_tone.txt")
+    time = column(supply, "time")
+    rail = abs(fourier_amplitude(time, column(supply, "v(vdd)"), TONE_HZ, time[0]))
+    if rail < 1e-9:
+        raise MeasureError("the rail carries no 1 kHz part above a nanovolt")
+    ripple = abs(fourier_amplitude(time, column(supply, "v(out)"), TONE_HZ, time[0]))
+    time = column(signal, "time")
+    gain = fourier_gain_db(time, column(signal, "v(out)"), column(signal, "tissue"), TONE_HZ, time[0])
+    return {"psrr_1k_db": gain - 20 * math.log10(ripple / rail), "gain_db": gain}
+
+
 def power(folder):
     table = read_table(folder / "power.txt")
     watts = mean_power(column(table, "time"), column(table, "i(vsupply)"), column(table, "v(vdd)"))
@@ -426,7 +440,7 @@ def offset(folder):
 
 
 BENCHES = {"offset": offset, "startup": startup, "release": release, "overload": overload, "range": range_change,
-           "tone": tone, "ac": ac, "noise": noise, "psrr": psrr, "power": power, "loop": loop}
+           "tone": tone, "ac": ac, "noise": noise, "psrr": psrr, "psrr_square": psrr_square, "power": power, "loop": loop}
 
 
 def main(arguments):

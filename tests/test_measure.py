@@ -181,6 +181,35 @@ def test_rejection_with_silent_supply_fails():
         measure.rejection_db(FREQUENCY, signal, numpy.zeros(FREQUENCY.shape, complex), 1e3)
 
 
+def square_rejection_tables(folder, gain, share, rail_amplitude=25e-3):
+    """Tables of the square-wave rejection bench: out carries share of the rail's square wave."""
+    time = numpy.linspace(41e-3, 61e-3, 40001)
+    square = rail_amplitude * numpy.sign(numpy.sin(2 * math.pi * 1e3 * (time - 41e-3) + 1e-9))
+    write_table(folder / "psrr_square_supply.txt", ["time", "v(out)", "v(vdd)"],
+                [time, 0.45 + share * square + 2.0 * (time - 41e-3), 1.08 + square])
+    source = 100e-6 * numpy.sin(2 * math.pi * 1e3 * time)
+    write_table(folder / "psrr_square_tone.txt", ["time", "v(out)", "tissue"],
+                [time, 0.45 + gain * numpy.sin(2 * math.pi * 1e3 * time + 0.4) * 100e-6, source])
+    (folder / "run.log").write_text("Note: Dynamic gmin stepping completed\n")
+
+
+def test_square_rejection_known(tmp_path):
+    square_rejection_tables(tmp_path, 158.5, 0.5)
+    figures = measure.psrr_square(tmp_path)
+    assert figures["gain_db"] == pytest.approx(44.0, abs=0.01)
+    assert figures["psrr_1k_db"] == pytest.approx(44.0 + 6.02, abs=0.05)
+
+
+def test_square_rejection_rises_as_the_share_falls(tmp_path):
+    square_rejection_tables(tmp_path, 158.5, 0.05)
+    assert measure.psrr_square(tmp_path)["psrr_1k_db"] == pytest.approx(44.0 + 26.02, abs=0.05)
+
+
+def test_square_rejection_with_silent_rail_fails(tmp_path):
+    square_rejection_tables(tmp_path, 158.5, 0.5, rail_amplitude=0.0)
+    assert measure.main(["psrr_square", str(tmp_path)]) == 1
+
+
 # ------------------------------------------------------------------------------
 # Loop gain
 # ------------------------------------------------------------------------------
