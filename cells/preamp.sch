@@ -113,7 +113,7 @@ T {half sink unit, 0.25 uA} 2140 -840 0 0 0.2 0.2 {}
 T {input stage and injection} 100 -640 0 0 0.4 0.4 {}
 T {M18, M19, M22 and M23 have their bulks on their own sources, which removes the body effect that the 1.08 V headroom cannot afford.} 800 -630 0 0 0.25 0.25 {}
 T {M18 and M19 leak about 0.1 nA from each gate at 27 C and 0.24 nA at 70 C, so the electrode resistance shifts in by up to 28 mV.} 800 -590 0 0 0.25 0.25 {}
-T {With both injection gates on vref the tail cascode M21 runs about 80 mV into triode at ss_cold: 1.08 V has no room for a 0.45 V gate, 0.34 V of Vsg, the degeneration drop and two saturated devices.} 800 -670 0 0 0.25 0.25 {}
+T {The injection tail has no cascode. With -20 mV of electrode offset at ss_cold vlp sits 85 mV above vref, and the tail node near 0.92 V leaves 1.08 V room for one saturated device but not two.} 800 -670 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -540 0 0 {name=M16 l=8u w=320u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -510 0 0 {name=l61 lab=tail_source}
 C {lab_pin.sym} 220 -570 0 0 {name=l62 lab=vdd}
@@ -138,18 +138,12 @@ C {lab_pin.sym} 1720 -570 0 0 {name=l74 lab=tail}
 C {lab_pin.sym} 1680 -540 0 0 {name=l75 lab=inn}
 C {lab_pin.sym} 1720 -540 0 0 {name=l76 lab=tail}
 T {input, matches M18} 1640 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -540 0 0 {name=M20 l=8u w=320u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 -510 0 0 {name=l77 lab=inject_source}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -540 0 0 {name=M20 l=8u w=220u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 -510 0 0 {name=l77 lab=inject_tail}
 C {lab_pin.sym} 2220 -570 0 0 {name=l78 lab=vdd}
 C {lab_pin.sym} 2180 -540 0 0 {name=l79 lab=ibias}
 C {lab_pin.sym} 2220 -540 0 0 {name=l80 lab=vdd}
-T {injection tail, 10 units, steers 4.6 uA with half of it} 2140 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -340 0 0 {name=M21 l=1u w=160u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 -310 0 0 {name=l81 lab=inject_tail}
-C {lab_pin.sym} 220 -370 0 0 {name=l82 lab=inject_source}
-C {lab_pin.sym} 180 -340 0 0 {name=l83 lab=cascode_p}
-C {lab_pin.sym} 220 -340 0 0 {name=l84 lab=vdd}
-T {injection tail cascode, 10 units} 140 -280 0 0 0.2 0.2 {}
+T {injection tail, 7 units, at most half steered} 2140 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -340 0 0 {name=M22 l=0.5u w=360u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -310 0 0 {name=l85 lab=fold_left}
 C {lab_pin.sym} 720 -370 0 0 {name=l86 lab=inject_left}
@@ -164,13 +158,13 @@ C {lab_pin.sym} 1220 -340 0 0 {name=l92 lab=inject_right}
 T {injection, matches M22} 1140 -280 0 0 0.2 0.2 {}
 T {folded cascode and load} 100 -80 0 0 0.4 0.4 {}
 T {M32 holds fold_right at a copy of the sink gate voltage and drives M27, which adds about 33 dB of DC gain.} 800 -70 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 20 0 0 {name=M24 l=36u w=72u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 20 0 0 {name=M24 l=36u w=64.2u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -10 0 0 {name=l93 lab=fold_left}
 C {lab_pin.sym} 220 50 0 0 {name=l94 lab=vss}
 C {lab_pin.sym} 180 20 0 0 {name=l95 lab=bias_n}
 C {lab_pin.sym} 220 20 0 0 {name=l96 lab=vss}
-T {fold sink, 24 units, input and injection 5 uA each, fold 2 uA} 140 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 20 0 0 {name=M25 l=36u w=72u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fold sink, 21.4 units: input 5 uA, injection 3.5 uA, fold 2 uA} 140 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 20 0 0 {name=M25 l=36u w=64.2u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -10 0 0 {name=l97 lab=fold_right}
 C {lab_pin.sym} 720 50 0 0 {name=l98 lab=vss}
 C {lab_pin.sym} 680 20 0 0 {name=l99 lab=bias_n}
@@ -276,11 +270,11 @@ C {sg13g2_pr/cap_cmim.sym} 2200 1340 0 0 {name=C9 model=cap_cmim w=20e-6 l=20e-6
 C {lab_pin.sym} 2200 1310 0 0 {name=l300 lab=boost_gate}
 C {lab_pin.sym} 2200 1370 0 0 {name=l301 lab=vss}
 T {booster compensation, 0.6 pF. Without it the booster loop rings after a supply step.} 2240 1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1700 -340 0 0 {name=R3 w=4e-6 l=63.96e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1700 -340 0 0 {name=R3 w=4e-6 l=56.22e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 -370 0 0 {name=l310 lab=degeneration_left}
 C {lab_pin.sym} 1700 -310 0 0 {name=l311 lab=inject_left}
-T {degeneration, 22 kOhm, gm_inj/gm1 0.16 to 0.34, wide for flicker} 1740 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2000 -340 0 0 {name=R4 w=4e-6 l=63.96e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {degeneration, 19 kOhm, wide for flicker} 1740 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2000 -340 0 0 {name=R4 w=4e-6 l=56.22e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 -370 0 0 {name=l312 lab=degeneration_right}
 C {lab_pin.sym} 2000 -310 0 0 {name=l313 lab=inject_right}
 T {matches R3} 2040 -360 0 0 0.2 0.2 {}
@@ -297,11 +291,11 @@ C {lab_pin.sym} 720 1710 0 0 {name=l325 lab=inject_tail}
 C {lab_pin.sym} 680 1740 0 0 {name=l326 lab=lfp}
 C {lab_pin.sym} 720 1740 0 0 {name=l327 lab=vdd}
 T {matches M36} 640 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1200 1740 0 0 {name=R5 w=1e-6 l=232.87e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1200 1740 0 0 {name=R5 w=1e-6 l=204.71e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1710 0 0 {name=l328 lab=inject_tail}
 C {lab_pin.sym} 1200 1770 0 0 {name=l329 lab=degeneration_left}
 T {field-potential degeneration, 15 x R3} 1140 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1450 1740 0 0 {name=R6 w=1e-6 l=232.87e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1450 1740 0 0 {name=R6 w=1e-6 l=204.71e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1450 1710 0 0 {name=l330 lab=inject_tail}
 C {lab_pin.sym} 1450 1770 0 0 {name=l331 lab=degeneration_right}
 T {matches R5} 1390 1800 0 0 0.2 0.2 {}

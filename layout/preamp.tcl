@@ -33,12 +33,11 @@ set mos_table {
     M17 pmos tail              cascode_p    tail_source       vdd          160    1
     M18 pmos fold_left         in           tail              tail         500    3.6
     M19 pmos fold_right        inn          tail              tail         500    3.6
-    M20 pmos inject_source     ibias        vdd               vdd          320    8
-    M21 pmos inject_tail       cascode_p    inject_source     vdd          160    1
+    M20 pmos inject_tail       ibias        vdd               vdd          220    8
     M22 pmos fold_left         vlp          inject_left       inject_left  360    0.5
     M23 pmos fold_right        vlp_reference inject_right     inject_right 360    0.5
-    M24 nmos fold_left         bias_n       vss               vss           72   36
-    M25 nmos fold_right        bias_n       vss               vss           72   36
+    M24 nmos fold_left         bias_n       vss               vss           64.2 36
+    M25 nmos fold_right        bias_n       vss               vss           64.2 36
     M26 nmos gate_load         cascode_n    fold_left         vss           30    3
     M27 nmos vo1               boost_gate   fold_right        vss           30    3
     M28 pmos load_left         gate_load    vdd               vdd           30   20
@@ -61,10 +60,10 @@ set mos_table {
 set res_table {
     R1 inn               vref               1    1.65   1
     R2 out               inn                1  282     25
-    R3 degeneration_left  inject_left       4   63.96    3
-    R4 degeneration_right inject_right      4   63.96    3
-    R5 inject_tail       degeneration_left  1  232.87   11
-    R6 inject_tail       degeneration_right 1  232.87   11
+    R3 degeneration_left  inject_left       4   56.22    3
+    R4 degeneration_right inject_right      4   56.22    3
+    R5 inject_tail       degeneration_left  1  204.71   11
+    R6 inject_tail       degeneration_right 1  204.71   11
 }
 
 # cap_cmim: name  top bottom  side(um)  cap row
@@ -127,13 +126,13 @@ lappend rows [list [fingers M26 6] [fingers M27 6] [fingers M11 1] [fingers M14 
     {cascode_p_sink M12 vss M15 cascode_load_sink} [fingers M6 1] [fingers M9 1] \
     [fingers M32 1] [fingers M35 1] [fingers M39 1] [fingers M40 1] [fingers M41 1]]
 # PMOS cascodes, bias, degeneration switches
-lappend rows [list [fingers M17 16] [fingers M21 16] [fingers M2 2] [fingers M4 1] \
+lappend rows [list [fingers M17 16] [fingers M2 2] [fingers M4 1] \
     [fingers M8 1] [fingers M34 1] [fingers M30 1] [fingers M31 1] [fingers M10 1] \
     [fingers M13 1] [fingers M5 1] [fingers M36 2] [fingers M37 2] [fingers M38 1]]
 # Loads, interdigitated ABBA, and the bias reference
 lappend rows [list [chain vdd {M28 M29 M29 M28}] [fingers M1 4]]
 # Mirror sources
-lappend rows [list [fingers M20 32]]
+lappend rows [list [fingers M20 22]]
 lappend rows [list [fingers M16 32] {cascode_n_source M7 vdd M3 bias_n_source M3 vdd M33 boost_source}]
 # Input pair, injection pair crossed beside it
 lappend rows [list $pair_p [fingers M22 18] [fingers M23 18]]
