@@ -177,18 +177,18 @@ C {sg13g2_pr/cap_cmim.sym} 1460 800 0 0 {name=CI model=cap_cmim w=316u l=316u m=
 C {lab_pin.sym} 1460 770 0 1 {name=l107 lab=vref}
 C {lab_pin.sym} 1460 830 0 1 {name=l108 lab=vint}
 T {C_int 150 pF; vint on the second terminal, off the 55 mOhm of the first} 1520 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 800 0 0 {name=MF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 800 0 0 {name=MF l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1900 770 0 1 {name=l109 lab=follower_drain}
 C {lab_pin.sym} 1860 800 0 0 {name=l110 lab=vint}
 C {lab_pin.sym} 1900 830 0 1 {name=l111 lab=follow}
 C {lab_pin.sym} 1900 800 0 1 {name=l112 lab=vss}
-T {follower, 1/0.13 um: 70 mV less shift than a minimum gate, so vint has room under vdd at ss_cold with -20 mV; about 40 fA of gate current at ff_hot; its drain follows vint, so no drain voltage tunnels into it} 1940 730 0 0 0.2 0.2 {}
+T {follower, one minimum gate on vint; its drain follows it, so no drain voltage tunnels into it. A 1/0.13 um follower gave vint 75 mV more room under vdd but lost the overload recovery at ff_hot.} 1940 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 800 0 0 {name=MFK l=64u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 770 0 1 {name=l113 lab=follow}
 C {lab_pin.sym} 2280 800 0 0 {name=l114 lab=nbias}
 C {lab_pin.sym} 2320 830 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 2320 800 0 1 {name=l116 lab=vss}
-T {follower sink, 1.2 nA; a lower sink would slow vlp downwards, a higher one raises the follower's shift} 2360 730 0 0 0.2 0.2 {}
+T {follower sink, 1.2 nA; at 60 nA the minimum follower left drive at its ceiling at ss_cold with -20 mV} 2360 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1000 0 0 {name=MGS l=32u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 970 0 1 {name=l117 lab=vdd}
 C {lab_pin.sym} 180 1000 0 0 {name=l118 lab=ibias}
@@ -410,7 +410,7 @@ C {lab_pin.sym} 1900 2470 0 1 {name=l350 lab=follower_drain}
 C {lab_pin.sym} 1860 2500 0 0 {name=l351 lab=follow}
 C {lab_pin.sym} 1900 2530 0 1 {name=l352 lab=vss}
 C {lab_pin.sym} 1900 2500 0 1 {name=l353 lab=follower_drain}
-T {follower drain a source-gate voltage over follow, within 0.1 V of vint; 4 um long for that voltage at 10 nA} 1940 2430 0 0 0.2 0.2 {}
+T {follower drain a source-gate voltage over follow, within 0.1 V of vint; 4 um long, so its source-gate voltage at 10 nA matches the gate-source voltage of MF} 1940 2430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 2500 0 0 {name=MFS l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 2470 0 1 {name=l354 lab=vdd}
 C {lab_pin.sym} 2280 2500 0 0 {name=l355 lab=ibias}
