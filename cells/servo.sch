@@ -143,6 +143,24 @@ C {lab_pin.sym} 1020 600 0 0 {name=l80 lab=hold_n}
 C {lab_pin.sym} 1060 630 0 1 {name=l81 lab=gate_p}
 C {lab_pin.sym} 1060 600 0 1 {name=l82 lab=vdd}
 T {stack gates to vdd in hold over about 10 us; a fast edge stopped the overload bench} 1100 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 2700 0 0 {name=MH5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 2670 0 1 {name=l360 lab=vdd}
+C {lab_pin.sym} 600 2700 0 0 {name=l361 lab=hold_n}
+C {lab_pin.sym} 640 2730 0 1 {name=l362 lab=hold}
+C {lab_pin.sym} 640 2700 0 1 {name=l363 lab=vdd}
+T {inverter for the PMOS pass} 680 2630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2700 0 0 {name=MH6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 2670 0 1 {name=l364 lab=hold}
+C {lab_pin.sym} 1020 2700 0 0 {name=l365 lab=hold_n}
+C {lab_pin.sym} 1060 2730 0 1 {name=l366 lab=vss}
+C {lab_pin.sym} 1060 2700 0 1 {name=l367 lab=vss}
+T {inverter} 1100 2630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 2700 0 0 {name=MPT l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 2670 0 1 {name=l368 lab=drive}
+C {lab_pin.sym} 1440 2700 0 0 {name=l369 lab=hold}
+C {lab_pin.sym} 1480 2730 0 1 {name=l370 lab=gate_p}
+C {lab_pin.sym} 1480 2700 0 1 {name=l371 lab=vdd}
+T {PMOS half of the stack gate pass. The NMOS half alone lets go of the gates once drive is within its threshold of vdd, as at ss_cold with -20 mV.} 1520 2630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 600 0 0 {name=MS l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 570 0 1 {name=l83 lab=drive}
 C {lab_pin.sym} 1440 600 0 0 {name=l84 lab=switch_gate}
@@ -423,23 +441,5 @@ C {lab_pin.sym} 1020 2500 0 0 {name=l343 lab=drive}
 C {lab_pin.sym} 1060 2530 0 1 {name=l344 lab=drive}
 C {lab_pin.sym} 1060 2500 0 1 {name=l345 lab=vdd}
 T {clamp diode, well on vdd for its threshold: the switch gate rests 0.3 V over drive at ff_hot, 0.45 V at ss_cold; 128 um long, so the 0.25 nA of MG1 sets that drop} 1100 2430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 2700 0 0 {name=MH5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 2670 0 1 {name=l360 lab=vdd}
-C {lab_pin.sym} 600 2700 0 0 {name=l361 lab=hold_n}
-C {lab_pin.sym} 640 2730 0 1 {name=l362 lab=hold}
-C {lab_pin.sym} 640 2700 0 1 {name=l363 lab=vdd}
-T {inverter for the PMOS pass} 680 2630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2700 0 0 {name=MH6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 2670 0 1 {name=l364 lab=hold}
-C {lab_pin.sym} 1020 2700 0 0 {name=l365 lab=hold_n}
-C {lab_pin.sym} 1060 2730 0 1 {name=l366 lab=vss}
-C {lab_pin.sym} 1060 2700 0 1 {name=l367 lab=vss}
-T {inverter} 1100 2630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 2700 0 0 {name=MPT l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 2670 0 1 {name=l368 lab=drive}
-C {lab_pin.sym} 1440 2700 0 0 {name=l369 lab=hold}
-C {lab_pin.sym} 1480 2730 0 1 {name=l370 lab=gate_p}
-C {lab_pin.sym} 1480 2700 0 1 {name=l371 lab=vdd}
-T {PMOS half of the stack gate pass. The NMOS half alone lets go of the gates once drive is within its threshold of vdd, as at ss_cold with -20 mV.} 1520 2630 0 0 0.2 0.2 {}
 T {vpr is not connected yet. The R_p gates sit on drive, the zero-offset case.} -400 -560 0 0 0.3 0.3 {}
 T {The injection gate leaks 5 to 100 pA into vlp. R_lp carries it to follow, and the loop absorbs the drop.} -400 -520 0 0 0.3 0.3 {}
