@@ -129,6 +129,26 @@ The preamplifier notes are listed below in the order they were met.
      - Two attempts on the preamp (P14, which took its block from 20.0 to 13.5 uV^2 at tt, and the injection
        tail and switch sizes with it) and one study (P16, filters on the bias lines, not usable) are recorded.
        The row stays pending with its best figure, 5.60 uV at ff_hot_low.
+   * - P18
+     - With -20 mV of electrode offset at ss_cold the supply rejection at 1 kHz was 44.91 dB in full band
+       (`psrr_square`), and in the field-potential band the `tone` and `release` runs found no settle
+       operating point (signoff sim runs).
+     - The servo lifts `vlp` 84 mV above `vref` there, and the injection tail node rose to 0.98 V on 1.08 V.
+       The tail source M20 kept 86 mV and its cascode M21 13 mV, both out of saturation, so the tail current
+       followed the supply and the pair's steering made it differential. In the field-potential band the
+       starved tail lost its Gm and the servo ran to its rail.
+     - M21 removed, M20 cut to 7 units (220 um), R3 and R4 at 19 kOhm and R5 and R6 at 15 times R3, so that
+       the pair's Gm stays and the tail node sits near 0.92 V. Three attempts are recorded (signoff sim runs
+       unless named). The first gave 57.08 dB at ss_cold with -20 mV, but the fold branches took the 1.5 uA
+       that the injection no longer drew, the gain loop in the field-potential band lost gain (midband 43.74
+       to 43.30 dB at ss_cold) and that band's upper edge rose from 387.6 to 406.9 Hz there. The second put R5
+       and R6 back at their old length, 407.0 Hz (scratch run). The third cut the fold sinks from 72 to
+       64.2 um, so the fold branches keep their current. In the whole run the rejection with -20 mV is 70.93,
+       61.93, 64.74 and 64.24 dB at tt, ss_cold, ff_hot and ff_hot_low, and noise fell from 5.79 to 5.07 uV at
+       ff_hot. With 7 units the pair's linear range is smaller, and at ff_hot_low with -20 mV in the
+       field-potential band f_low rose from 0.93 to 1.06 Hz with `vint` held and from 0.98 to 1.09 Hz free,
+       the upper edge fell from 197 to 182 Hz, and the held full-band `ac` and `lg_servo` runs there lost their
+       operating points; `overload` after +200 mV at ss_cold stops on a time step too small. These stay open.
 
 3 Bias and buffer
 =================
@@ -512,6 +532,25 @@ The notes of the servo and the overload comparator are listed below.
        the free DC state, under 7.3 kHz (whole run, `ac` runs of rows `f_low_negative` and `f_low_free`).
      - Not yet worked out. No row judges the upper edge with -20 mV.
      - Open.
+   * - S37
+     - With -20 mV of electrode offset at ss_cold, `drive` sits 0.12 V under `vdd` in full band, where the
+       NMOS pass MPS from `drive` to the `R_p` gates is cut off, and the gates rested near 1.23 V in the
+       settle operating point. Once the injection tail was mended (P18), the field-potential band there put
+       `vint` at 1.037 V on 1.08 V, at the difference amplifier's ceiling, and the settle state left `out`
+       93 mV under `vref` (scratch settle operating points).
+     - `vint` sits a follower's gate-source voltage over `vlp`, 0.45 V for the minimum follower at 1.2 nA
+       at ss_cold, and that band needs `vlp` 137 mV over `vref`, where the injection pair meets the
+       preamp's own offset in that band as well as the electrode's.
+     - A PMOS, MPT, on the inverted hold beside MPS, so the gates sit on `drive` at every level. The
+       follower's shift is open after three recorded attempts (scratch settle operating points): a
+       0.5/0.13 um follower with a quarter of the sink current put `vint` at 0.963 V and `out` 36 mV under
+       `vref`, a 1/0.13 um follower 0.959 V and 35 mV, and a 2/0.13 um one 0.927 V and 31 mV. The 1/0.13 um
+       follower went into a whole run, where after -200 mV at ff_hot it left `vint` 52 mV over its
+       equilibrium once the settle switch had opened, and `out` drifted to +273 mV by the end of the
+       `overload` record, where the minimum follower recovers in 14.85 ms (scratch runs of the deck). The
+       minimum follower stays, and a lower sink would slow `vlp` downwards. With MPT and its inverter at the
+       end of the servo's netlist, the held operating point of `lg_servo` at ss_cold in full band with settle
+       low fell back to a transient one, as in S35; placed after MPU it solves (scratch runs).
 
 5 Simulation
 ============
@@ -756,11 +795,13 @@ slow passives, against at most 1 Hz. There the servo's pseudo-resistors are at t
 cap_cmim lowers `C_int`, and the sign-off corner ff_hot, with fast passives, gives no state in full band. The
 servo rework must size f_low at this crossing. The runs with no state fail as the sign-off corners do.
 
-With the drawn preamp extracted and the present servo, the field-potential band's upper edge fails its 400 Hz
-limit at ss, 1.32 V, 0 C with rhigh wcs and cap_cmim bcs (`ss_cold_high` of `sweeps/sweeps.toml`, one run of the
-`ac` deck with +20 mV of electrode offset outside the sign-off run, not repeated here), where ss_cold at 1.08 V
-gives 388 Hz in the whole run. The row binds at that crossing too, and its cause is not yet worked out. `make
-crossings` has not been run on the present servo, so the table above still holds the first servo's figures.
+With the drawn preamp extracted, the field-potential band's upper edge failed its 400 Hz limit at ss and ff,
+1.32 V, 0 C, with rhigh wcs at ss and bcs at ff and cap_cmim bcs at both (`ss_cold_high` and `ff_cold_high` of
+`sweeps/sweeps.toml`), on the preamp before its injection tail change (P18): 409.0 and 400.9 Hz with +20 mV of
+electrode offset and `vint` held, where ss_cold at 1.08 V gave 388 Hz (one `ac` run at each crossing on the
+previous preamp and servo, and the first whole run of 2026-12-25). On the present preamp and servo the same
+runs give 396.1 and 397.2 Hz, within 1 % of the limit. `make crossings` has not been run on the present servo,
+so the table above still holds the first servo's figures.
 
 8 Control logic and model
 =========================

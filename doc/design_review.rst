@@ -16,8 +16,9 @@ fix. A second reading of the plan added the cases of section 3, a review of the 
 a review of the first landing those of section 5, and a review of the third landing and of the servo's second
 revision those of section 6.
 
-Unless a row names another run, each figure comes from the whole run of the present channel (`signoff run
-signoff/kedbandpreamp.toml`, 2026-12-25) on the servo of section 6. In that run every channel bench simulates
+Unless a row names another run, each figure comes from the first whole run of 2026-12-25 (`signoff run
+signoff/kedbandpreamp.toml`) on the servo of section 6, before the injection tail and follower changes of
+row L11, whose figures come from the whole run after them. In that run every channel bench simulates
 the drawn preamp from its extracted layout, with the fingers of each transistor joined (338 fingers into 43
 transistors), and the bias, servo, buffer and overload blocks from their schematics. Every bench solves its
 operating point with gmin stepping (design notes, C14). The run took 57.4 minutes of wall time on 8 cores,
@@ -356,7 +357,7 @@ bisection on nodes that rest on femtoamperes. The plan's sections on the channel
 and the simulation method were revised again, so that only a switch across the `R_p` stack changes at release
 and every operating point is solved with settle high. One reviewer who had no part in that revision read it
 with the requirements and the kit facts of the tool notes, by hand calculation, and found G1 to G7. The
-landing's own findings are L5 to L10. The channel now carries the servo built to this revision, with its
+landing's own findings are L5 to L11. The channel now carries the servo built to this revision, with its
 later changes (design notes, S32 to S35). It has a difference amplifier on `out` and `vref`, the `R_p` stack
 with a PMOS settle switch on a gate of its own, `C_int`, a minimum follower on `vint` whose drain is held near
 `vint`, and a fixed low-pass `R_lp` and `C_lp` into the injection gate `vlp`.
@@ -540,3 +541,9 @@ The table below gives each case with its fix as built, the run that covers it an
      - Design notes, S32
      - `f_low_negative`, `f_low_free`, `pm_servo_negative`, `pm_servo_free`
      - 0.98 Hz, 65.4 deg. Open, 42.6 deg settle high, 1.16 Hz at ff_hot (design notes, S33).
+   * - L11
+     - ss_cold, -20 mV: injection tail without headroom, 44.9 dB supply rejection.
+     - serious
+     - Design notes, P18 and S37
+     - `psrr_negative`, `*_lfp_cold`
+     - 61.9 dB. Open: field band `out` -93 mV there, f_low 1.06 Hz at ff_hot_low.

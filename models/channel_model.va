@@ -25,7 +25,10 @@ electrical low_state;    // under comparator, 0 to 1
 // ------------------------------------------------------------------------------
 // Parameters
 // ------------------------------------------------------------------------------
-// The defaults are the block fit at ff_hot_low (ff, 1.08 V, 70 C).
+// The defaults are the block fit at ff_hot_low (ff, 1.08 V, 70 C) of the
+// preamp before its injection tail change. The present preamp's block run
+// finds no operating point there, and its channel supply rejection at that
+// corner is within 0.2 dB of rejection_db.
 
 // preamp
 parameter real feedback_ratio                  = 6.074e-3   from (0:1);   // V/V, R1 / (R1 + R2)

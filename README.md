@@ -37,8 +37,8 @@ estimated wire loads between the blocks. The injection pair's other gate, `vlp_r
 | Cell | Contents |
 |---|---|
 | `bias` | cascoded NMOS sinks from `iref`, range scaling by `lfp`, settle gate level from a replica |
-| `preamp` | folded-cascode OTA with a booster and a start-up, degenerated weak-inversion injection pair whose degeneration rises 16 times with `lfp`, rhigh divider, `C_band`, switched `C_lfp`; drawn by `layout/preamp.tcl` |
-| `servo` | difference amplifier on `out` and `vref` with its gain resistor on a replica level, `R_p` stack into `C_int`, slowly opening PMOS settle switch across it whose gate rests 0.3 V over `drive`, minimum follower on `vint` with its drain held near `vint`, threshold-cancelling `R_lp` and `C_lp` into the injection gate, hold on `ovl` |
+| `preamp` | folded-cascode OTA with a booster and a start-up, degenerated weak-inversion injection pair on an uncascoded tail, whose degeneration rises 16 times with `lfp`, rhigh divider, `C_band`, switched `C_lfp`; drawn by `layout/preamp.tcl` |
+| `servo` | difference amplifier on `out` and `vref` with its gain resistor on a replica level, `R_p` stack into `C_int`, slowly opening PMOS settle switch across it whose gate rests 0.3 V over `drive`, minimum follower on `vint` with its drain held near `vint`, threshold-cancelling `R_lp` and `C_lp` into the injection gate, `R_p` gates on `drive` through an NMOS and a PMOS pass, hold on `ovl` |
 | `buffer` | two-stage Miller follower for 2 pF |
 | `overload` | window comparator on `out`: `ovl` above the window, `under` below it |
 
@@ -95,102 +95,114 @@ figures from what the decks write, and `tests/test_measure.py` holds its known-a
 
 ## 3 Results
 
-The figures below come from the `signoff run signoff/kedbandpreamp.toml` inside one `.ci/run` on a clean clone
-with an empty HOME, at the commit that landed the present servo, with the preamp simulated from its extracted
-layout (fingers joined) and the other blocks from their schematics. Each names its bench and corner, with +20 mV
-of electrode offset unless the row names -20 mV. Every operating point is solved with `settle` high; the
-transient benches release `settle` at 10 us and judge the free channel, and the small-signal benches hold `vint`
-at its settle level, or hold nothing in the rows of the free DC state, which run at ff_hot and ff_hot_low alone
-(section 5). A dash marks a run that gave no figure. At ss_cold with -20 mV `drive` sits within 0.12 V of `vdd`,
-past the servo's range, and the operating points fall back to transient ones (design notes, S35). `lg_buffer`
-skips the direct Newton iteration, without which its held point at ss_cold in the field-potential band fell back
-likewise (design notes, C16).
+The figures below come from one whole `signoff run signoff/kedbandpreamp.toml` of the present channel, after
+the injection tail change (design notes, P18), with the preamp simulated from its extracted layout (fingers
+joined) and the other blocks from their schematics. Each names its bench and corner, with +20 mV of electrode
+offset unless the row names -20 mV. Every operating point is solved with `settle` high; the transient benches
+release `settle` at 10 us, or at 1 ms in `psrr_square`, and judge the free channel, and the small-signal benches
+hold `vint` at its settle level, or hold nothing in the rows of the free DC state, which run at ff_hot and
+ff_hot_low alone (section 5). A dash marks a run that gave no figure: at ff_hot_low with -20 mV in full band the
+held operating points of `ac` and of `lg_servo` with settle low fall back to transient ones, `overload` after
++200 mV at ss_cold stops on a time step too small at the overload's onset, and the `model` bench's preamp block
+finds no operating point at ff_hot and ff_hot_low. The rows of the field-potential band with -20 mV run at ss_cold
+alone, where the servo's range is least. `lg_buffer` skips the direct Newton iteration, without which its held
+point at ss_cold in the field-potential band fell back likewise (design notes, C16).
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_low | Bench |
 |---|---|---|---|---|---|---|
-| Tone gain at 1 kHz with supply square wave | 42 to 46 dB | 44.17 | 44.25 | 43.36 | 43.89 | `tone` |
-| Tone gain, field-potential band (stretch) | 27 to 38 dB | 33.73 | 34.89 | 34.15 | 32.55 | `tone`, lfp 1 |
-| Gain at 1 kHz, full band | 42 to 46 dB | 44.20 | 44.28 | 43.41 | 43.93 | `ac`, lfp 0 |
-| Lower corner, full band | at most 1 Hz | 0.052 | 0.0053 | 0.80 | 0.56 | `ac`, lfp 0 |
-| Lower corner, field-potential band | at most 1 Hz | 0.040 | 0.0040 | 0.79 | 0.54 | `ac`, lfp 1 |
-| Lower corner with -20 mV electrode offset, full and field-potential band | at most 1 Hz | 0.039, 0.027 | -, - | 0.85, 1.10 | 0.58, 0.93 | `ac` |
-| Lower corner at the free DC state, full band, +20 and -20 mV | at most 1 Hz | | | 0.98, 0.92 | 0.70, 0.70 | `ac`, `vint_hold` 0 |
-| Lower corner at the free DC state, field-potential band, +20 and -20 mV | at most 1 Hz | | | 0.85, 1.16 | 0.59, 0.98 | `ac`, `vint_hold` 0 |
-| Upper corner, full band | at least 7.3 kHz | 12.39 | 15.07 | 12.41 | 8.50 | `ac`, lfp 0 |
-| Upper corner, field-potential band | 200 to 400 Hz | 321 | 388 | 351 | 242 | `ac`, lfp 1 |
-| Input noise, 10 Hz to 7.5 kHz | at most 5 uV | 4.86 | 4.50 | 5.79 | 5.63 | `noise` |
-| Supply rejection at 1 kHz | at least 50 dB | 56.56 | 57.77 | 50.92 | 53.07 | `psrr` |
-| Power, full band | at most 60 uW | 52.6 | | | | `power`, lfp 0 |
-| Power, field-potential band (stretch) | at most 15 uW | 13.5 | | | | `power`, lfp 1 |
-| Output less `vref`, +20 and -20 mV electrode offset | within 50 mV | -2.7, -20.7 | -14.3, -36.7 | 26.5, 4.5 | 21.0, 1.0 | `offset`, 150 ms after release |
-| Gain-loop margin, full band, settle low and high | at least 45 deg | 86.4, 63.8 | 86.1, 70.2 | 78.2, 60.7 | 72.6, 56.1 | `lg_main`, lfp 0 |
-| Gain-loop margin, field-potential band, settle low and high | at least 45 deg | 89.1, 78.7 | 94.0, 81.7 | 83.9, 89.1 | 74.7, 84.2 | `lg_main`, lfp 1 |
-| Servo-loop margin, full band, settle low and high | at least 45 deg | 87.0, 62.2 | 89.2, 68.5 | 77.8, 58.0 | 72.7, 53.3 | `lg_servo`, lfp 0 |
-| Servo-loop margin, field-potential band, settle low and high | at least 45 deg | 86.8, 53.4 | 89.2, 58.0 | 81.3, 59.1 | 71.4, 54.2 | `lg_servo`, lfp 1 |
-| Servo-loop margin with -20 mV, full band, settle low and high | at least 45 deg | 86.6, 70.5 | -, 86.1 | 79.1, 67.3 | 65.3, 64.8 | `lg_servo`, lfp 0 |
-| Servo-loop margin with -20 mV, field-potential band, settle low and high | at least 45 deg | 87.8, 70.4 | -, - | 84.0, 49.5 | 66.6, 42.6 | `lg_servo`, lfp 1 |
-| Servo-loop margin at the free DC state, full band, +20 and -20 mV | at least 45 deg | | | 72.3, 72.9 | 68.4, 59.6 | `lg_servo`, `vint_hold` 0 |
-| Servo-loop margin at the free DC state, field-potential band, +20 and -20 mV | at least 45 deg | | | 76.9, 80.4 | 66.2, 65.4 | `lg_servo`, `vint_hold` 0 |
-| Buffer margin, full band and field-potential band | at least 45 deg | 77.5, 67.6 | 83.6, 69.9 | 64.8, 63.3 | 79.2, 68.1 | `lg_buffer` |
-| Power-up to `out` within 50 mV of `vref` | at most 50 ms | 14.6 | 14.2 | 20.5 | 37.3 | `startup` |
-| Output step when settle falls, full and field-potential band (project row) | within 25 mV | 0.00, 1.25 | -0.03, 1.47 | 0.38, 1.18 | 1.07, 0.93 | `release` |
-| Largest departure over 50 ms after settle falls, both bands (project row) | within 50 mV | 5.5, -8.2 | -15.4, -17.2 | 31.1, 1.5 | 29.0, 4.5 | `release` |
-| Recovery after a 2 ms overload, +200 and -200 mV (project row) | at most 10 ms | 0.75, 3.45 | 1.35, 1.35 | 0.54, 13.35 | | `overload` |
-| Recovery after a range change (project row), with settle still raised; the channel records again when the control logic lowers settle 1.32 s after the request | at most 10 ms | 2.7 | | | | `range` |
-| Model's 1 kHz gain against the channel's | within 0.5 dB | 0.0008 | 0.0041 | - | 0.0052 | `model` |
+| Tone gain at 1 kHz with supply square wave | 42 to 46 dB | 44.14 | 44.28 | 43.15 | 43.79 | `tone` |
+| Tone gain, field-potential band (stretch) | 27 to 38 dB | 33.81 | 35.02 | 34.21 | 32.61 | `tone`, lfp 1 |
+| Gain at 1 kHz, full band | 42 to 46 dB | 44.17 | 44.31 | 43.21 | 43.83 | `ac`, lfp 0 |
+| Lower corner, full band | at most 1 Hz | 0.047 | 0.0051 | 0.65 | 0.51 | `ac`, lfp 0 |
+| Lower corner, field-potential band | at most 1 Hz | 0.040 | 0.0042 | 0.74 | 0.42 | `ac`, lfp 1 |
+| Lower corner with -20 mV electrode offset, full and field-potential band | at most 1 Hz | 0.039, 0.027 | 0.0027, 0.00092 | 0.83, 1.05 | -, 1.06 | `ac` |
+| Lower corner at the free DC state, full band, +20 and -20 mV | at most 1 Hz |  |  | 0.81, 0.89 | 0.60, 0.68 | `ac`, `vint_hold` 0 |
+| Lower corner at the free DC state, field-potential band, +20 and -20 mV | at most 1 Hz |  |  | 0.80, 1.13 | 0.59, 1.08 | `ac`, `vint_hold` 0 |
+| Upper corner, full band | at least 7.3 kHz | 12.48 | 15.08 | 12.82 | 8.78 | `ac`, lfp 0 |
+| Upper corner, field-potential band | 200 to 400 Hz | 318 | 378 | 351 | 271 | `ac`, lfp 1 |
+| Input noise, 10 Hz to 7.5 kHz | at most 5 uV | 4.46 | 4.20 | 5.07 | 5.04 | `noise` |
+| Supply rejection at 1 kHz | at least 50 dB | 57.41 | 59.38 | 50.43 | 53.21 | `psrr` |
+| Supply rejection at 1 kHz with -20 mV, free channel | at least 50 dB | 70.93 | 61.93 | 64.74 | 64.24 | `psrr_square` |
+| Power, full band | at most 60 uW | 48.4 |  |  |  | `power`, lfp 0 |
+| Power, field-potential band (stretch) | at most 15 uW | 13.1 |  |  |  | `power`, lfp 1 |
+| Output less `vref`, +20 and -20 mV electrode offset | within 50 mV | -2.2, -20.6 | -14.5, -36.1 | 28.2, 3.3 | 21.7, 0.1 | `offset`, 150 ms after release |
+| Gain-loop margin, full band, settle low and high | at least 45 deg | 86.3, 65.7 | 85.7, 70.5 | 79.0, 66.1 | 74.3, 60.9 | `lg_main`, lfp 0 |
+| Gain-loop margin, field-potential band, settle low and high | at least 45 deg | 88.2, 77.8 | 92.1, 79.3 | 83.8, 89.4 | 75.1, 84.6 | `lg_main`, lfp 1 |
+| Servo-loop margin, full band, settle low and high | at least 45 deg | 87.2, 64.2 | 89.2, 69.0 | 79.5, 63.7 | 74.6, 58.1 | `lg_servo`, lfp 0 |
+| Servo-loop margin, field-potential band, settle low and high | at least 45 deg | 86.9, 53.3 | 89.2, 56.3 | 81.9, 60.9 | 70.9, 54.9 | `lg_servo`, lfp 1 |
+| Servo-loop margin with -20 mV, full band, settle low and high | at least 45 deg | 86.8, 71.4 | 89.6, 85.6 | 79.8, 69.5 | -, 66.3 | `lg_servo`, lfp 0 |
+| Servo-loop margin with -20 mV, field-potential band, settle low and high | at least 45 deg | 87.9, 70.3 | 98.3, 96.3 | 84.1, 49.3 | 64.3, 41.4 | `lg_servo`, lfp 1 |
+| Servo-loop margin at the free DC state, full band, +20 and -20 mV | at least 45 deg |  |  | 74.7, 74.1 | 71.3, 60.4 | `lg_servo`, `vint_hold` 0 |
+| Servo-loop margin at the free DC state, field-potential band, +20 and -20 mV | at least 45 deg |  |  | 77.7, 81.3 | 67.3, 63.7 | `lg_servo`, `vint_hold` 0 |
+| Buffer margin, full band and field-potential band | at least 45 deg | 77.5, 67.5 | 83.6, 70.0 | 64.8, 63.4 | 79.2, 68.2 | `lg_buffer` |
+| Power-up to `out` within 50 mV of `vref` | at most 50 ms | 14.9 | 14.0 | 21.9 | 37.5 | `startup` |
+| Output step when settle falls, full and field-potential band (project row) | within 25 mV | 0.04, 1.22 | -0.03, 1.63 | 0.59, 1.12 | 1.30, 0.91 | `release` |
+| Largest departure over 50 ms after settle falls, both bands (project row) | within 50 mV | 5.8, -7.9 | -15.5, -16.8 | 33.0, 1.1 | 29.6, 3.3 | `release` |
+| Recovery after a 2 ms overload, +200 and -200 mV (project row) | at most 10 ms | 0.64, 3.65 | -, 1.35 | 0.54, 14.85 |  | `overload` |
+| Recovery after a range change (project row), with settle still raised; the channel records again when the control logic lowers settle 1.32 s after the request | at most 10 ms | 2.8 |  |  |  | `range` |
+| Model's 1 kHz gain against the channel's | within 0.5 dB | 0.0003 | 0.0029 | - | - | `model` |
+| Field-potential band with -20 mV: upper corner (project row) | 200 to 400 Hz |  | 383 |  |  | `ac`, lfp 1 |
+| Field-potential band with -20 mV: tone gain (project row) | 27 to 38 dB |  | 35.25 |  |  | `tone`, lfp 1 |
+| Field-potential band with -20 mV: output less `vref` (project row) | within 50 mV |  | -93.3 |  |  | `offset`, lfp 1 |
+| Field-potential band with -20 mV: output step and largest departure after settle falls (project rows) | within 25 and 50 mV |  | -0.19, -93.2 |  |  | `release`, lfp 1 |
+| Field-potential band with -20 mV: gain-loop margin, settle low and high (project row) | at least 45 deg |  | 92.4, 92.4 |  |  | `lg_main`, lfp 1 |
+| Field-potential band with -20 mV: buffer margin (project row) | at least 45 deg |  | 73.9 |  |  | `lg_buffer`, lfp 1 |
 
-The offset sigma over 30 mismatch samples at tt is 2.55 mV against a stretch limit of 10 mV. `make equilibrium`,
-with the servo's capacitors scaled down 100 times and a 1 s record, ends with `out` at +5.6 and -12.6 mV from
-`vref` at tt, -5.0 and -29.6 mV at ss_cold and +29.4 and +7.5 mV at ff_hot with +20 and -20 mV of electrode
-offset, within 9.3 mV of the `offset` bench, which reads the channel 150 ms after release. The noise table
-splits the noise by block and device group at each corner.
+The offset sigma over 30 mismatch samples at tt is 2.88 mV against a stretch limit of 10 mV. `make equilibrium`
+has not been run on the present preamp; on the previous one, with the servo's capacitors scaled down 100 times
+and a 1 s record, it ended with `out` at +5.6 and -12.6 mV from `vref` at tt, -5.0 and -29.6 mV at ss_cold and
++29.4 and +7.5 mV at ff_hot with +20 and -20 mV of electrode offset, within 9.3 mV of that channel's `offset`
+bench. The noise table splits the noise by block and device group at each corner.
 
 The same run gives the control logic's rows. Its reset test leaves no unknown output, the logic bench makes 30
 checks around the channel model with no failure, and the stock flow routes the logic with no violation,
 7998.6 ns of setup slack at the slow corner and 0.128 ns of hold slack at the fast one, both with a 5 % derate
-(`logic`, `flow`, RTL and its routed netlist). The planted faults `divider_length` and `under_ignored` are
-caught; `injection_reference` is not (section 4).
+(`logic`, `flow`, RTL and its routed netlist). Its fault check stopped, since the planted faults' patches no
+longer applied to the changed preamp files; the patches were made again against them and have not been run
+here since. `injection_reference` stays a listed miss (section 4).
 
 The drawn preamplifier alone (`signoff run signoff/preamp.toml`) has no DRC error, matches its schematic, and
-passes its transconductance row from its extracted netlist. Its area is 77,691 um^2.
+passes its transconductance row from its extracted netlist. Its area is 75,641 um^2.
 
-That `.ci/run` took 3566 s of wall time and 413 minutes of user CPU time on 8 cores, SIGNOFF OPEN for the
-channel and SIGNOFF PASS for the drawn preamp. Its channel sign-off spent 3080 s in the benches and 458 s in the
-fault checks, and the rows at -20 mV and at the free DC state add 40 runs to it. A `signoff run` of the same
-channel outside CI took 57.4 minutes and gave the same figures but for `lg_buffer`, whose deck then still tried
-the direct Newton iteration first. Each CI run prints its own time on its closing line.
+The whole run above took 57.4 minutes of wall time on 8 cores, 3375 s of it in the spec stage. The last
+`.ci/run` on a clean clone with an empty HOME whose time was recorded here, at the commit before the injection
+tail change, took 2856 s, SIGNOFF OPEN for the channel and SIGNOFF PASS for the drawn preamp; the rows added with
+that change add about 12 runs to it. Each CI run prints its own time on its closing line.
 
 ## 4 Open items
 
 At the four sign-off corners with +20 mV of electrode offset, the channel meets every binding row at tt and
 ss_cold, and every loop margin, band edge, supply rejection, start-up and release row at each of those four
-corners. With -20 mV, at the free DC state and at the crossings outside those corners it does not meet them
-all. The open items are listed below.
+corners. With -20 mV of electrode offset it meets the supply rejection at every corner. With -20 mV elsewhere,
+at the free DC state and at the crossings outside those corners it does not meet every row. The open items are
+listed below.
 
-1. Noise is 5.79 uV at ff_hot and 5.63 uV at ff_hot_low against 5 uV. The preamp and its bias give over 80 %
-   of it (noise table, design notes P17).
-2. After a -200 mV overload the output takes 13.35 ms to return within 50 mV at ff_hot, against 10 ms
-   (design notes, S29).
-3. The model bench gives no figure at ff_hot, where one of the preamp block's operating points falls back to
-   a transient one (design notes, K11).
-4. With -20 mV of electrode offset in the field-potential band at ff_hot, the lower corner is 1.10 Hz with
-   `vint` held and 1.16 Hz at the free DC state, against 1 Hz. With settle high the servo's margin there is
-   42.6 deg at ff_hot_low, against 45 deg (design notes, S33).
-5. At ss_cold with -20 mV, `drive` sits within 0.12 V of `vdd`, past the servo's range, and five of the `ac`
-   and `lg_servo` runs there give no figure (design notes, S35). No row judges the supply rejection with
-   -20 mV, which a transient of the free channel outside the project's benches puts at 44.7 dB at ss_cold,
-   against 50 dB, with the injection pair's tail out of headroom.
-6. With -20 mV at ff_hot_low the field-potential band's upper edge is 197 Hz with `vint` held and 189 Hz at
-   the free DC state, under its 200 Hz floor, and the full band's is 7.25 kHz at the free DC state, under
-   7.3 kHz. No row judges the upper edge at -20 mV, and the cause is not yet worked out (design notes, S36).
+1. Noise is 5.07 uV at ff_hot and 5.04 uV at ff_hot_low against 5 uV. The preamp and its bias give 85 % of it
+   and more (noise table, design notes P17).
+2. After a -200 mV overload the output takes 14.85 ms to return within 50 mV at ff_hot, against 10 ms, and after
+   +200 mV at ss_cold the `overload` run stops on a time step too small (design notes, S29 and P18).
+3. The model bench gives no figure at ff_hot and ff_hot_low, where one of the preamp block's operating points
+   falls back to a transient one (design notes, K11). The model's defaults are the previous preamp's fit.
+4. With -20 mV of electrode offset in the field-potential band the lower corner is 1.05 Hz at ff_hot and 1.06 Hz
+   at ff_hot_low with `vint` held, and 1.13 and 1.09 Hz at the free DC state, against 1 Hz. With settle high the
+   servo's margin there is 41.4 deg at ff_hot_low, against 45 deg, and in full band at ff_hot_low the held `ac`
+   and `lg_servo` runs give no figure (design notes, S33 and P18).
+5. In the field-potential band at ss_cold with -20 mV, `vint` sits at 1.037 V on 1.08 V, at the difference
+   amplifier's ceiling, and `out` rests 93 mV under `vref` (`offset` and `release`), against 50 mV (design
+   notes, S37).
+6. With -20 mV at ff_hot_low the field-potential band's upper edge is 182 Hz with `vint` held and 178 Hz at the
+   free DC state, under its 200 Hz floor. Only the row at ss_cold judges the upper edge at -20 mV, and the cause
+   at ff_hot_low is not yet worked out (design notes, S36 and P18).
 7. The planted fault `injection_reference` cannot be drawn: the layout script finds no device for the port
    that the slip leaves bare (design notes, D8). It stays a listed miss.
 8. `vpr` does not set `R_p`, no deadband stage was built, and the field-potential band does not lower `f_low`
    (design notes, S24, S28). The model's long records have not been run on the present channel, and the
    datasheet is not written.
-9. make crossings has not been run on the present servo; its last results (design notes, section 7) are the
-   first servo's; the field-potential band's upper edge fails its 400 Hz limit at ss, 1.32 V, 0 C.
-10. `.ci/run` takes 59 minutes on 8 cores, against an aim of 30.
+9. `make crossings` has not been run on the present servo, and its last results (design notes, section 7) are
+   the first servo's. The field-potential band's upper edge, which failed its 400 Hz limit at ss and ff,
+   1.32 V, 0 C on the preamp before its injection tail change (409.0 and 400.9 Hz), is 396.1 and 397.2 Hz there
+   on the present one, within 1 % of the limit (two `ac` runs with +20 mV and `vint` held).
+10. `.ci/run` took 48 minutes on 8 cores at the commit before the injection tail change, against an aim of 30.
 
 `signoff/pending` lists each open item with its reason.
 
