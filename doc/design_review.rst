@@ -17,7 +17,7 @@ a review of the first landing those of section 5, and a review of the third land
 revision those of section 6.
 
 Unless a row names another run, each figure comes from the first whole run of 2026-12-25 (`signoff run
-signoff/kedbandpreamp.toml`) on the servo of section 6, before the injection tail and follower changes of
+signoff/kedbandpreamp.toml`) on the servo of section 6, before the preamp and servo changes of
 row L11, whose figures come from the whole run after them. In that run every channel bench simulates
 the drawn preamp from its extracted layout, with the fingers of each transistor joined (338 fingers into 43
 transistors), and the bias, servo, buffer and overload blocks from their schematics. Every bench solves its
