@@ -148,19 +148,19 @@ C {lab_pin.sym} 640 2670 0 1 {name=l360 lab=vdd}
 C {lab_pin.sym} 600 2700 0 0 {name=l361 lab=hold_n}
 C {lab_pin.sym} 640 2730 0 1 {name=l362 lab=hold}
 C {lab_pin.sym} 640 2700 0 1 {name=l363 lab=vdd}
-T {inverter for the PMOS pass} 680 2630 0 0 0.2 0.2 {}
+T {inverter for the PMOS pass, minimum: it drives one gate} 680 2630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2700 0 0 {name=MH6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 2670 0 1 {name=l364 lab=hold}
 C {lab_pin.sym} 1020 2700 0 0 {name=l365 lab=hold_n}
 C {lab_pin.sym} 1060 2730 0 1 {name=l366 lab=vss}
 C {lab_pin.sym} 1060 2700 0 1 {name=l367 lab=vss}
-T {inverter} 1100 2630 0 0 0.2 0.2 {}
+T {inverter, minimum} 1100 2630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 2700 0 0 {name=MPT l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 2670 0 1 {name=l368 lab=drive}
 C {lab_pin.sym} 1440 2700 0 0 {name=l369 lab=hold}
 C {lab_pin.sym} 1480 2730 0 1 {name=l370 lab=gate_p}
 C {lab_pin.sym} 1480 2700 0 1 {name=l371 lab=vdd}
-T {PMOS half of the stack gate pass. The NMOS half alone lets go of the gates once drive is within its threshold of vdd, as at ss_cold with -20 mV.} 1520 2630 0 0 0.2 0.2 {}
+T {PMOS half of the stack gate pass, minimum as MPS, since the gates draw no current. The NMOS half alone lets go of the gates once drive is within its threshold of vdd, as at ss_cold with -20 mV.} 1520 2630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 600 0 0 {name=MS l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 570 0 1 {name=l83 lab=drive}
 C {lab_pin.sym} 1440 600 0 0 {name=l84 lab=switch_gate}
