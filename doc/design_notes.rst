@@ -504,7 +504,7 @@ The notes of the servo and the overload comparator are listed below.
      - Open, after three recorded attempts (scratch runs, free DC state, f_low against the gain at 100 Hz):
        a 0.15/10 um switch with a two-diode clamp gave 1.06 Hz, the 0.15/1 um switch 1.07 Hz, and `C_int`
        of 370 um square 1.00 Hz. A shorter settle switch is kept for the settle-mode margin, which the
-       0.15/10 um switch cut to 36 deg at ff_hot.
+       0.15/10 um switch cut to 36 deg at ff_hot. Two more attempts are recorded in S38.
    * - S34
      - With the NMOS settle switch removed, `startup` stopped on a time step too small 3.3 us into the supply
        ramp at tt, as in S27, whether its step was held under 2, 1 or 0.5 us, and whether it did depended on
@@ -551,6 +551,29 @@ The notes of the servo and the overload comparator are listed below.
        minimum follower stays, and a lower sink would slow `vlp` downwards. With MPT and its inverter at the
        end of the servo's netlist, the held operating point of `lg_servo` at ss_cold in full band with settle
        low fell back to a transient one, as in S35; placed after MPU it solves (scratch runs).
+   * - S38
+     - After S33 the lower corner stayed over 1 Hz in the field-potential band with -20 mV of electrode offset,
+       1.05 and 1.06 Hz at ff_hot and ff_hot_low with `vint` held and 1.13 and 1.09 Hz at the free DC state, and
+       the settle-mode servo margin there was 41.4 deg at ff_hot_low (whole run after P18).
+     - The follower's body effect of S33. Two tests on the `ac` deck at ff_hot with -20 mV at the free DC state
+       bear it out (scratch runs). With the reference fed through 10 Ohm f_low was 0.83 Hz, and with the injection
+       pair's reference gate on an ideal copy of `vref` at 0.78 times its movement, 1.72 Hz.
+     - Open after two more recorded attempts, neither kept. First, a replica follower of `level_up` with a
+       low-pass of its own into the injection pair's reference gate put that gate on the low-pass's resistance,
+       and at ff_hot_low the servo's gain rose about three times, to f_low of 2.0 Hz with 4.7 dB of peaking
+       (scratch runs). Second, MF with its body on its source in an isolated p-well (the kit's isolbox, n-well on
+       `follower_drain`), RG cut to 250 um (A_d about 8) for the settle-mode margin, and MRN 5 um wide for the
+       middle of the new `vint` range. Its whole run (60 min) met the rows of S32 and S33 wherever it gave a
+       figure: f_low at most 0.81 Hz with `vint` held and 0.76 Hz free, 46.7 deg settle high at ff_hot_low, and
+       `out` 48.9 mV under `vref` at ss_cold in the field-potential band, against 93 mV (S37). But 10 of its runs
+       found no operating point or stopped on a time step too small in the isolbox's well diode: two `ac` runs and
+       two `lg_main` runs at ff_hot, three `lg_servo` runs at tt, `model` at tt and two `overload` runs. With A_d
+       at 8 the largest departure after release reached 50.6 mV at ff_hot in full band, and noise 5.14 uV there
+       (servo 3.0 uV^2 against 2.2). RG of 262 um gave 49.1 mV and 45.5 deg (`signoff sim` runs). With the n-well
+       on `follow` six of the seven failed `ac`, `lg_main` and `lg_servo` decks of that run were run again and
+       solved (f_low 0.93 Hz at ff_hot in the field-potential band with -20 mV, free), but `overload` after +200
+       mV at tt still stopped on a time step too small, in the well's diode to the substrate (scratch runs). The
+       servo keeps its follower with its body on `vss`.
 
 5 Simulation
 ============

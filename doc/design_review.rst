@@ -540,7 +540,7 @@ The table below gives each case with its fix as built, the run that covers it an
      - serious
      - Design notes, S32
      - `f_low_negative`, `f_low_free`, `pm_servo_negative`, `pm_servo_free`
-     - 0.98 Hz, 65.4 deg. Open, 42.6 deg settle high, 1.16 Hz at ff_hot (design notes, S33).
+     - 0.98 Hz, 65.4 deg. Open, 42.6 deg settle high, 1.16 Hz at ff_hot (design notes, S33, S38).
    * - L11
      - ss_cold, -20 mV: injection tail without headroom, 44.9 dB supply rejection.
      - serious

@@ -186,7 +186,7 @@ listed below.
 4. With -20 mV of electrode offset in the field-potential band the lower corner is 1.05 Hz at ff_hot and 1.06 Hz
    at ff_hot_low with `vint` held, and 1.13 and 1.09 Hz at the free DC state, against 1 Hz. With settle high the
    servo's margin there is 41.4 deg at ff_hot_low, against 45 deg, and in full band at ff_hot_low the held `ac`
-   and `lg_servo` runs give no figure (design notes, S33 and P18).
+   and `lg_servo` runs give no figure (design notes, S33, S38 and P18).
 5. In the field-potential band at ss_cold with -20 mV, `vint` sits at 1.037 V on 1.08 V, at the difference
    amplifier's ceiling, and `out` rests 93 mV under `vref` (`offset` and `release`), against 50 mV (design
    notes, S37).
