@@ -158,16 +158,18 @@ The same run gives the control logic's rows. Its reset test leaves no unknown ou
 checks around the channel model with no failure, and the stock flow routes the logic with no violation,
 7998.6 ns of setup slack at the slow corner and 0.128 ns of hold slack at the fast one, both with a 5 % derate
 (`logic`, `flow`, RTL and its routed netlist). Its fault check stopped, since the planted faults' patches no
-longer applied to the changed preamp files; the patches were made again against them and have not been run
-here since. `injection_reference` stays a listed miss (section 4).
+longer applied to the changed preamp files. With the patches made again, the fault check of the `.ci/run`
+named below caught `divider_length` and `under_ignored`, and `injection_reference` stays a listed miss
+(section 4).
 
 The drawn preamplifier alone (`signoff run signoff/preamp.toml`) has no DRC error, matches its schematic, and
 passes its transconductance row from its extracted netlist. Its area is 75,641 um^2.
 
 The whole run above took 57.4 minutes of wall time on 8 cores, 3375 s of it in the spec stage. The last
-`.ci/run` on a clean clone with an empty HOME whose time was recorded here, at the commit before the injection
-tail change, took 2856 s, SIGNOFF OPEN for the channel and SIGNOFF PASS for the drawn preamp; the rows added with
-that change add about 12 runs to it. Each CI run prints its own time on its closing line.
+`.ci/run` on a clean clone with an empty HOME whose time was recorded here, at the commit that adds design note
+S38 to the present channel, took 3101 s, 2774 s of it in the channel's spec stage, with SIGNOFF OPEN for the
+channel, every open item listed, and SIGNOFF PASS for the drawn preamp. Each CI run prints its own time on its
+closing line.
 
 ## 4 Open items
 
@@ -202,7 +204,7 @@ listed below.
    the first servo's. The field-potential band's upper edge, which failed its 400 Hz limit at ss and ff,
    1.32 V, 0 C on the preamp before its injection tail change (409.0 and 400.9 Hz), is 396.1 and 397.2 Hz there
    on the present one, within 1 % of the limit (two `ac` runs with +20 mV and `vint` held).
-10. `.ci/run` took 48 minutes on 8 cores at the commit before the injection tail change, against an aim of 30.
+10. `.ci/run` took 52 minutes on 8 cores on the present channel, against an aim of 30.
 
 `signoff/pending` lists each open item with its reason.
 
