@@ -569,11 +569,12 @@ The notes of the servo and the overload comparator are listed below.
        found no operating point or stopped on a time step too small in the isolbox's well diode: two `ac` runs and
        two `lg_main` runs at ff_hot, three `lg_servo` runs at tt, `model` at tt and two `overload` runs. With A_d
        at 8 the largest departure after release reached 50.6 mV at ff_hot in full band, and noise 5.14 uV there
-       (servo 3.0 uV^2 against 2.2). RG of 262 um gave 49.1 mV and 45.5 deg (`signoff sim` runs). With the n-well
-       on `follow` six of the seven failed `ac`, `lg_main` and `lg_servo` decks of that run were run again and
-       solved (f_low 0.93 Hz at ff_hot in the field-potential band with -20 mV, free), but `overload` after +200
-       mV at tt still stopped on a time step too small, in the well's diode to the substrate (scratch runs). The
-       servo keeps its follower with its body on `vss`.
+       (servo 3.0 uV^2 against 2.2). RG of 262 um gave 49.1 mV and 45.5 deg (scratch runs of that run's decks).
+       With the n-well on `follow` six of the seven failed `ac`, `lg_main` and `lg_servo` decks of that run were
+       run again and solved (f_low 0.93 Hz at ff_hot in the field-potential band with -20 mV, free), but
+       `overload` after +200 mV at tt still stopped on a time step too small, in the well's diode to the
+       substrate, 6 us into the overload's edge, and with the n-well on `vdd` it stopped there too (scratch runs).
+       The servo keeps its follower with its body on `vss`.
 
 5 Simulation
 ============
